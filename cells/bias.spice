@@ -1,0 +1,36 @@
+* bias lines from the 100 uA reference
+.subckt bias iref en pbias dacbias detbias bufbias vdd vss
+
+* REFERENCE DIODE
+* 20/1 um: VGS near 0.75 V at 100 uA, long for mirror matching
+xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
+xcin iref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* NMOS SINKS
+* tail DAC reference, 100 uA
+xmdac dacbias iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
+* detector, 10 uA
+xmdet detbias iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS mirror feed, 50 uA
+xmpf pmir iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=10.6 ps=21.2
+
+* PMOS SOURCES
+xmpd pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=10.6 ps=21.2
+* pbias, 25 uA into 10 kohm: 0.25 V keeps tail = pbias + VSG low enough for the DAC at 1.7 V
+xmpb pbias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrpb pbias vss vss sky130_fd_pr__res_high_po w=1 l=29.5
+xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* buffer bias, 100 uA, cut when disabled
+xmbb bsw pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
+xsbb bufbias enb bsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ENABLE
+xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+cwd dacbias vss 20f
+cwe detbias vss 20f
+cwb bufbias vss 20f
+cwp pbias vss 20f
+.ends
