@@ -17,7 +17,15 @@ $(COSIM_LIB): $(COSIM_RTL)
 	cd $(COSIM_DIR) && ngspice -b vlnggen -- -Wall --x-initial-edge --top-module sar_cal_cosim $(abspath $(COSIM_RTL))
 	mv $(COSIM_DIR)/.so $@
 
+# TESTS
+test:
+	python3 -m pytest -q tests
+
+# MAIN JOB
+calibrate: cosim
+	signoff sim signoff/feltank.toml calibrate --corner tt --samples 0 --out build/calibrate
+
 clean:
 	rm -rf $(COSIM_DIR)
 
-.PHONY: all cosim clean
+.PHONY: all cosim test calibrate clean

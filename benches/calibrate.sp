@@ -41,7 +41,7 @@ cld done 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xosc.tankp) v(xdut.xosc.tankn) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.clkcomp) v(enpin) v(xdut.xosc.xcore.tail) v(vdd) i(vdd) v(xdut.comp)
+save v(xdut.xosc.tankp) v(xdut.xosc.tankn) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.clkcomp) v(enpin) v(xdut.xosc.xcore.tail) v(vdd) i(vdd) v(xdut.comp) v(xdut.xosc.xcore.xbank.sp0) v(xdut.xosc.xcore.xbank.sn0)
 save @m.xdut.xosc.xcore.xdac.xmbase.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xosc.xcore.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5p 300n 0 5p
 let vd = v(xdut.xosc.tankp) - v(xdut.xosc.tankn)
@@ -59,6 +59,8 @@ let c0 = v(code0)
 let c1 = v(code1)
 let c2 = v(code2)
 let c3 = v(code3)
-wrdata calibrate.txt vd vout supply power tail dac_vsd dac_vdsat clk en done comp c0 c1 c2 c3
+let bank_p = v(xdut.xosc.xcore.xbank.sp0)
+let bank_n = v(xdut.xosc.xcore.xbank.sn0)
+wrdata calibrate.txt vd vout supply power tail dac_vsd dac_vdsat clk en done comp c0 c1 c2 c3 bank_p bank_n
 .endc
 .end

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from measure import (MeasureError, amplitude, average, edge_after, edges, frequency,
-                     read_wrdata, slope, value_at, worst)
+                     half_span, highest, read_wrdata, slope, value_at, worst)
 
 STEP_AT = 260e-9
 STEP_V = 0.05
@@ -14,7 +14,7 @@ END = 300e-9
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 names = ["vd", "vout", "supply", "power", "tail", "dac_vsd", "dac_vdsat",
-         "clk", "en", "done", "comp", "c0", "c1", "c2", "c3"]
+         "clk", "en", "done", "comp", "c0", "c1", "c2", "c3", "bank_p", "bank_n"]
 t, *columns = read_wrdata(run / "calibrate.txt", names)
 w = dict(zip(names, columns))
 half = value_at(t, w["supply"], 1e-9) / 2
@@ -32,12 +32,22 @@ start, stop = t_done + 20e-9, STEP_AT - 2e-9
 bits = np.array([w[f"c{i}"] > half for i in range(4)], dtype=int)
 code = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3]
 final_code = int(code[np.searchsorted(t, stop)])
-f_before = frequency(t, w["vd"], start, stop)
-print(f"amp_v = {amplitude(t, w['vd'], start, stop):.4f}")
+
+# A tank that has stopped has no whole cycles, so its amplitude is read as half the
+# peak-to-peak of the window and the frequency figures are left unprinted.
+try:
+    amp = amplitude(t, w["vd"], start, stop)
+except MeasureError as error:
+    print(f"no oscillation after calibration ({error})", file=sys.stderr)
+    amp = half_span(t, w["vd"], start, stop)
+print(f"amp_v = {amp:.4f}")
 print(f"power_mw = {average(t, w['power'], start, stop) * 1e3:.3f}")
 print(f"final_code = {final_code}")
+print(f"out_swing_v = {half_span(t, w['vout'], start, stop):.4f}")
+bank_peak = max(highest(t, w["bank_p"], start, stop), highest(t, w["bank_n"], start, stop))
+print(f"bank_off_peak_v = {bank_peak:.4f}")
+f_before = frequency(t, w["vd"], start, stop)
 print(f"freq_ghz = {f_before / 1e9:.4f}")
-print(f"out_swing_v = {amplitude(t, w['vout'], start, stop):.4f}")
 
 # PUSHING
 f_after = frequency(t, w["vd"], STEP_AT + 15e-9, END)

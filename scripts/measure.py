@@ -278,6 +278,18 @@ def average(t, v, start, stop):
     return _mean(t, v)
 
 
+def half_span(t, v, start, stop):
+    """Half of the maximum less the minimum of v over the window."""
+    t, v = _window(t, v, start, stop, "half_span")
+    return float((v.max() - v.min()) / 2)
+
+
+def highest(t, v, start, stop):
+    """Largest sample of v over the window."""
+    t, v = _window(t, v, start, stop, "highest")
+    return float(v.max())
+
+
 # WORST CASE
 
 def worst(values, sense):

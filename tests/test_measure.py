@@ -302,3 +302,20 @@ def test_value_at_and_average_known_answers():
     assert abs(measure.average(t, -v, 0.0, 1.0) + 0.5) < 1e-12
     with pytest.raises(measure.MeasureError, match="outside the record"):
         measure.value_at(t, v, 1.5)
+
+
+def test_half_span_and_highest_of_offset_sine():
+    t = np.linspace(0, 10e-9, 4001)
+    v = 1.2 + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    assert abs(measure.half_span(t, v, 0, 10e-9) - 0.3) < 1e-4
+    assert abs(measure.highest(t, v, 0, 10e-9) - 1.5) < 1e-4
+    assert abs(measure.highest(t, -v, 0, 10e-9) + 0.9) < 1e-4
+
+
+def test_half_span_of_flat_trace_and_bad_window():
+    t = np.linspace(0, 1e-9, 11)
+    assert measure.half_span(t, np.full(11, 0.7), 0, 1e-9) == 0.0
+    with pytest.raises(MeasureError, match="not after start"):
+        measure.highest(t, np.zeros(11), 1e-9, 0)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.half_span(t, np.full(11, np.nan), 0, 1e-9)

@@ -1,0 +1,60 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+
+Tank capacitance far below the budget
+-------------------------------------
+
+The first tank reached 3.4 GHz at band code 15. We had counted the pair, bank and buffer capacitance
+from hand estimates, and the NMOS and PMOS pairs at L = 0.15 um carry far less than those estimates.
+The bank now has a fixed differential MIM (24.3 um square, about 1.2 pF) across the tank, sized so that
+code 0 sits near 2.8 GHz and code 15 near 2.1 GHz at typical.
+
+PMOS mirror threshold at minimum length
+---------------------------------------
+
+The tail DAC mirrors were first drawn at L = 0.15 um. The pfet_01v8 threshold rolls off strongly at
+short length (about 0.85 V at 0.15 um against 1.0 V at 0.35 um), so the reference diode's VSG moved
+with every corner and the segment currents did not track the reference. The mirrors are at
+L = 0.25 um, with 1 um of width per 10 uA, which keeps VDSAT near 0.25 V. The series switches stay at
+L = 0.15 um and as wide as their mirrors.
+
+$ROOT in library cells
+----------------------
+
+The sar_cal cell names its Verilator library through $ROOT. The sign-off command substitutes $ROOT in
+decks and in the files that they include, but not in cells listed under [library], so d_cosim looked
+for a path that began with a literal $ROOT. sar_cal is included by the decks that need it and is not
+in [library].
+
+Verilator start-up state
+------------------------
+
+The SAR resets on the falling edge of en. Under Verilator no edge is seen at time zero, so code and
+done started at zero and the first trial was code 0000. The library is built with --x-initial-edge,
+which fires that edge at time zero as Icarus and a real reset flop do, and the SAR shows code 1000
+before en rises.
+
+Code bits change a few hundred picoseconds apart
+------------------------------------------------
+
+The four code bits leave the bridges with slightly different delays. The calibrate post script first
+read each bit change as a separate trial and found eight trials. Changes closer than 2 ns are now
+taken as one update.
+
+Sign of the PMOS drain-source voltage
+-------------------------------------
+
+The first DAC margin figures from the calibrate bench had the wrong sign, because the bench
+subtracted the pfet's signed operating-point values. The bench now takes the magnitude of both vds
+and vdsat before it forms VSD minus VDSAT.
+
+Post script failing on a stopped tank
+-------------------------------------
+
+With the transformer coupling reversed the tank inductance falls to 2L(1 - k) and the core does not
+oscillate. The calibrate post script raised an error on the missing cycles before it printed any
+figure, so the run gave no amplitude at all. The amplitude of a stopped tank is now read as half the
+peak-to-peak of the window, and the output swing is always read that way, so a dead tank or a dead
+buffer is reported by its figure.
