@@ -9,7 +9,6 @@ from measure import (MeasureError, amplitude, average, edge_after, edges, freque
                      half_span, highest, read_wrdata, slope, value_at, worst)
 
 STEP_AT = 260e-9
-STEP_V = 0.05
 END = 300e-9
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -34,7 +33,7 @@ code = bits[0] + 2 * bits[1] + 4 * bits[2] + 8 * bits[3]
 final_code = int(code[np.searchsorted(t, stop)])
 
 # A tank that has stopped has no whole cycles, so its amplitude is read as half the
-# peak-to-peak of the window and the frequency figures are left unprinted.
+# peak-to-peak of the window. The frequency measurement below then fails the run.
 try:
     amp = amplitude(t, w["vd"], start, stop)
 except MeasureError as error:
