@@ -16,7 +16,7 @@ xrcb vcm vss vss sky130_fd_pr__res_high_po w=1 l=109.3
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PAIR AND LOADS
-* 20 um switches 1.2 mA fully with 0.3 V of differential drive
+* 20 um at minimum length, for a small load on the coupling capacitors
 xm1 outn inp tailb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
 xm2 outp inn tailb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
 * 500 ohm: 0.6 V a side fully switched, 40 ps with the load

@@ -58,3 +58,12 @@ oscillate. The calibrate post script raised an error on the missing cycles befor
 figure, so the run gave no amplitude at all. The amplitude of a stopped tank is now read as half the
 peak-to-peak of the window, and the output swing is always read that way, so a dead tank or a dead
 buffer is reported by its figure.
+
+Output swing limit from a hand figure
+-------------------------------------
+
+The first output_swing row asked for 0.3 V differential peak, taken from the hand estimate that a
+20 um pair switches fully at 0.3 V. A DC sweep of the next-stage copy at tt, with its inputs at the
+buffer's 1.5 V output level, showed it steering only 89% of its current at 0.3 V and 99% at 0.44 V.
+The row now asks for 0.44 V. The worst swing in sign-off run 1 is 0.474 V (ff_cold), so the buffer
+was not changed.

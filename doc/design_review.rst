@@ -98,7 +98,8 @@ Findings
    * - C3
      - No row looks at outp and outn, so a dead buffer passes.
      - medium
-     - Row of our own on the differential output swing after done, every corner.
+     - Row of our own on the differential output swing after done, every corner, at least 0.44 V,
+       where the next stage steers 99% of its current.
      - row output_swing, into a copy of the buffer's input pair and 30 fF a side. Sign-off run 1:
        0.474 V differential peak at worst (ff_cold).
    * - C4
