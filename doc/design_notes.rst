@@ -6,7 +6,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 Tank capacitance far below the budget
 -------------------------------------
 
-The first tank reached 3.4 GHz at band code 15. We had counted the pair, bank and buffer capacitance
+The first tank tuned well above the band. We had counted the pair, bank and buffer capacitance
 from hand estimates, and the NMOS and PMOS pairs at L = 0.15 um carry far less than those estimates.
 The bank now has a fixed differential MIM (24.3 um square, about 1.2 pF) across the tank, sized so that
 code 0 sits near 2.8 GHz and code 15 near 2.1 GHz at typical.
@@ -15,9 +15,8 @@ PMOS mirror threshold at minimum length
 ---------------------------------------
 
 The tail DAC mirrors were first drawn at L = 0.15 um. The pfet_01v8 threshold rolls off strongly at
-short length (about 0.85 V at 0.15 um against 1.0 V at 0.35 um), so the reference diode's VSG moved
-with every corner and the segment currents did not track the reference. The mirrors are at
-L = 0.25 um, with 1 um of width per 10 uA, which keeps VDSAT near 0.25 V. The series switches stay at
+short length (about 0.85 V at 0.15 um against 1.0 V at 0.35 um), so a mirror at minimum length sits
+on the steepest part of that curve. The mirrors were moved to L = 0.25 um, with 1 um of width per 10 uA, which keeps VDSAT near 0.25 V. The series switches stay at
 L = 0.15 um and as wide as their mirrors.
 
 $ROOT in library cells
@@ -31,8 +30,8 @@ in [library].
 Verilator start-up state
 ------------------------
 
-The SAR resets on the falling edge of en. Under Verilator no edge is seen at time zero, so code and
-done started at zero and the first trial was code 0000. The library is built with --x-initial-edge,
+The SAR resets on the falling edge of en. Under Verilator no edge is seen at time zero, so the
+registers did not start from their reset values. The library is built with --x-initial-edge,
 which fires that edge at time zero as Icarus and a real reset flop do, and the SAR shows code 1000
 before en rises.
 
@@ -40,7 +39,7 @@ Code bits change a few hundred picoseconds apart
 ------------------------------------------------
 
 The four code bits leave the bridges with slightly different delays. The calibrate post script first
-read each bit change as a separate trial and found eight trials. Changes closer than 2 ns are now
+read each bit change as a separate trial and counted too many trials. Changes closer than 2 ns are now
 taken as one update.
 
 Sign of the PMOS drain-source voltage
