@@ -16,8 +16,9 @@ PMOS mirror threshold at minimum length
 
 The tail DAC mirrors were first drawn at L = 0.15 um. The pfet_01v8 threshold rolls off strongly at
 short length (about 0.85 V at 0.15 um against 1.0 V at 0.35 um), so a mirror at minimum length sits
-on the steepest part of that curve. The mirrors were moved to L = 0.25 um, with 1 um of width per 10 uA, which keeps VDSAT near 0.25 V. The series switches stay at
-L = 0.15 um and as wide as their mirrors.
+on the steepest part of that curve. The mirrors were moved to L = 0.25 um, with 1 um of width per
+10 uA, which keeps VDSAT near 0.25 V. The series switches stay at L = 0.15 um and as wide as their
+mirrors.
 
 $ROOT in library cells
 ----------------------
