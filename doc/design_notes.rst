@@ -63,7 +63,9 @@ Output swing limit from a hand figure
 -------------------------------------
 
 The first output_swing row asked for 0.3 V differential peak, taken from the hand estimate that a
-20 um pair switches fully at 0.3 V. A DC sweep of the next-stage copy at tt, with its inputs at the
-buffer's 1.5 V output level, showed it steering only 89% of its current at 0.3 V and 99% at 0.44 V.
-The row now asks for 0.44 V. The worst swing in sign-off run 1 is 0.474 V (ff_cold), so the buffer
-was not changed.
+20 um pair switches fully at 0.3 V. The next_stage bench sweeps the next-stage copy with its inputs
+at the buffer's output level, vdd less 0.3 V. At tt it steers 92.8% of its current at 0.3 V and
+99.5% at 0.44 V, so the row now asks for 0.44 V. The copy needs more drive when fast and hot, 0.57 V
+for 99% at ff_hot and 94% at 0.44 V there, against a calibrated swing of 0.48 V at ff_hot in
+sign-off run 1. The row keeps its tt basis, and the buffer was not changed. The sweep figures are
+from `signoff sim` of the next_stage bench at each corner on 2026-12-23.
