@@ -49,8 +49,4 @@ xd3p sp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 p
 xd3n sn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xu3p sp3 band3 vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xu3n sn3 band3 vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire estimates, bank bus along 90 um
-cwp tankp vss 25f
-cwn tankn vss 25f
 .ends
