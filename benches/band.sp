@@ -15,10 +15,13 @@ rclk clksrc clkpin 50
 xck clkpin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
 * CONTROLS
-* tail code 1000 from kit buffers, as the SAR leaves it before release
-.param band_code=0
-ven enpin 0 pwl(0 0 1n 0 1.2n {vdd})
-vband bandsrc 0 {vdd*(band_code > 7)}
+* tail code 1000 from kit buffers, as the SAR leaves it before release; band code 0
+* first, then 15, each from its own enable
+.param band_end=0
+ven ensrc 0 pwl(0 0 1n 0 1.2n {vdd})
+ren ensrc enpin 1k
+vband bandsrc 0 {vdd*band_end}
+rband bandsrc bandpin 1k
 vbl bandlow 0 0
 vhi hi 0 {vdd}
 xc0 bandlow 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
@@ -27,10 +30,14 @@ xc2 bandlow 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xc3 hi 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
 * DUT
-xosc vdd 0 irefp amp_ref clk enpin bandsrc bandsrc bandsrc bandsrc code0 code1 code2 code3 outp outn comp oscillator
+xosc vdd 0 irefp amp_ref clk enpin bandpin bandpin bandpin bandpin code0 code1 code2 code3 outp outn comp oscillator
 xload outp outn vdd 0 next_stage
 xcl comp 0 0 vdd vdd compbuf sky130_fd_sc_hd__buf_2
-.ic v(xosc.tankp)=0.001 v(xosc.tankn)=0
+
+* START KICK
+* 2.5 fC into the tank as en rises, about 1 mV differential
+.param kick=2.5f
+ikick xosc.tankn xosc.tankp pulse(0 {kick/10p} 1.1n 1p 1p 10p 1)
 
 .control
 set num_threads=1
@@ -40,7 +47,7 @@ save v(xosc.tankp) v(xosc.tankn)
 tran 5p 30n 0 5p
 let vd = v(xosc.tankp) - v(xosc.tankn)
 wrdata band_high.txt vd
-alterparam band_code=15
+alterparam band_end=1
 reset
 save v(xosc.tankp) v(xosc.tankn)
 tran 5p 30n 0 5p

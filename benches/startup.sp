@@ -15,8 +15,10 @@ rclk clksrc clkpin 50
 xck clkpin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
 * CONTROLS
-* .op sees en high for the pair's gm at the DC point; the transient starts disabled
-ven enpin 0 dc {vdd} pwl(0 0 1n 0 1.1n {vdd})
+* .op sees en high for the pair's gm at the DC point; the transient starts from
+* the disabled operating point, and en reaches the pin through 1 kohm
+ven ensrc 0 dc {vdd} pwl(0 0 1n 0 1.2n {vdd})
+ren ensrc enpin 1k
 vlo lo 0 0
 vhi hi 0 {vdd}
 xc0 lo 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
@@ -29,8 +31,11 @@ xosc vdd 0 irefp amp_ref clk enpin lo lo lo hi code0 code1 code2 code3 outp outn
 xload outp outn vdd 0 next_stage
 xcl comp 0 0 vdd vdd compbuf sky130_fd_sc_hd__buf_2
 
-* stated imbalance: 1 mV across the tank at time zero
-.ic v(xosc.tankp)=0.001 v(xosc.tankn)=0
+* START KICK
+* 2.5 fC into the tank as en rises, about 1 mV differential on the 2.5 pF mid-band
+* tank at ss; the post script prints the kick it finds
+.param kick=2.5f
+ikick xosc.tankn xosc.tankp pulse(0 {kick/10p} 1.1n 1p 1p 10p 1)
 
 .control
 set num_threads=1
@@ -41,9 +46,10 @@ let gm_n_ms = @m.xosc.xcore.xpair.xmn1.msky130_fd_pr__nfet_01v8[gm] * 1000
 let gm_p_ms = @m.xosc.xcore.xpair.xmp1.msky130_fd_pr__pfet_01v8[gm] * 1000
 let tail_v = v(xosc.xcore.tail)
 print gm_n_ms gm_p_ms tail_v
-save v(xosc.tankp) v(xosc.tankn)
+save v(xosc.tankp) v(xosc.tankn) v(enpin)
 tran 5p 60n 0 5p
 let vd = v(xosc.tankp) - v(xosc.tankn)
-wrdata startup.txt vd
+let en = v(enpin)
+wrdata startup.txt vd en
 .endc
 .end

@@ -16,6 +16,6 @@ xcc1 gatep tankn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 gaten tankp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * gate bias, about 2 kohm: R_b(Cc + Cgs) near 2.5 ns, 7% of the tank's loss
-xrb1 gatep pbias vss sky130_fd_pr__res_high_po w=1 l=5
-xrb2 gaten pbias vss sky130_fd_pr__res_high_po w=1 l=5
+xrb1 gatep pbias vss sky130_fd_pr__res_high_po_0p69 l=3.2
+xrb2 gaten pbias vss sky130_fd_pr__res_high_po_0p69 l=3.2
 .ends

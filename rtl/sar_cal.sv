@@ -27,11 +27,14 @@ module sar_cal (
       settled <= 1'b0;
       done    <= 1'b0;
     end else if (sync[1] && !done) begin
-      settled <= !settled;
-      if (settled) begin
-        code  <= (comp ? code & ~trial : code) | (trial >> 1);
-        trial <= trial >> 1;
-        done  <= trial[0];
+      if (trial == 4'b0000) begin
+        done <= 1'b1;  // one clock after the last code, once the swing has settled
+      end else begin
+        settled <= !settled;
+        if (settled) begin
+          code  <= (comp ? code & ~trial : code) | (trial >> 1);
+          trial <= trial >> 1;
+        end
       end
     end
   end

@@ -218,6 +218,30 @@ def slope(x, y):
     return float(np.sum(dx * (y - y.mean())) / np.sum(dx * dx))
 
 
+def crossing_level(x, y):
+    """x at which y crosses zero, interpolated between neighbouring points sorted by x.
+
+    Points may come in any order. Where y changes sign more than once, the crossings
+    are averaged.
+    """
+    x, y = _series(x, y, "crossing_level")
+    if len(x) < 2:
+        raise MeasureError(f"crossing_level: need two or more points, got {len(x)}")
+    order = np.argsort(x, kind="stable")
+    x, y = x[order], y[order]
+    levels = []
+    for i in range(len(x) - 1):
+        if y[i] == 0:
+            levels.append(x[i])
+        elif y[i] * y[i + 1] < 0:
+            levels.append(x[i] + (x[i + 1] - x[i]) * y[i] / (y[i] - y[i + 1]))
+    if y[-1] == 0:
+        levels.append(x[-1])
+    if not levels:
+        raise MeasureError(f"crossing_level: y keeps one sign over x from {x[0]:g} to {x[-1]:g}")
+    return float(np.mean(levels))
+
+
 def tank_q(freq, zmag):
     """Resonance frequency and Q (f0 over the -3 dB bandwidth) of an impedance sweep."""
     freq, zmag = _series(freq, zmag, "tank_q")

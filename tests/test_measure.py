@@ -319,3 +319,33 @@ def test_half_span_of_flat_trace_and_bad_window():
         measure.highest(t, np.zeros(11), 1e-9, 0)
     with pytest.raises(MeasureError, match="NaN"):
         measure.half_span(t, np.full(11, np.nan), 0, 1e-9)
+
+
+# CROSSING LEVEL
+
+def test_crossing_level_known_answer():
+    # y = 2 - 2x crosses zero at x = 1
+    assert measure.crossing_level([0.5, 0.9, 1.2], [1.0, 0.2, -0.4]) == pytest.approx(1.0)
+
+
+def test_crossing_level_any_order():
+    forward = measure.crossing_level([0.8, 1.1], [0.03, -0.06])
+    backward = measure.crossing_level([1.1, 0.8], [-0.06, 0.03])
+    assert forward == pytest.approx(0.9)
+    assert backward == pytest.approx(0.9)
+
+
+def test_crossing_level_rising():
+    assert measure.crossing_level([0.0, 2.0], [-1.0, 3.0]) == pytest.approx(0.5)
+
+
+def test_crossing_level_no_crossing():
+    with pytest.raises(MeasureError, match="keeps one sign"):
+        measure.crossing_level([0.8, 0.9, 1.0], [0.3, 0.2, 0.1])
+
+
+def test_crossing_level_garbled():
+    with pytest.raises(MeasureError):
+        measure.crossing_level([0.8, float("nan")], [0.1, -0.1])
+    with pytest.raises(MeasureError):
+        measure.crossing_level([1.0], [0.0])
