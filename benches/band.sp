@@ -30,7 +30,8 @@ xc2 bandlow 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xc3 hi 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
 * DUT
-xosc vdd 0 irefp amp_ref clk enpin bandpin bandpin bandpin bandpin code0 code1 code2 code3 outp outn comp oscillator
+xhalf bandlow 0 0 vdd vdd half sky130_fd_sc_hd__buf_1
+xosc vdd 0 irefp amp_ref clk enpin bandpin bandpin bandpin bandpin code0 code1 code2 code3 half outp outn comp oscillator
 xload outp outn vdd 0 next_stage
 xcl comp 0 0 vdd vdd compbuf sky130_fd_sc_hd__buf_2
 

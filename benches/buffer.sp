@@ -5,7 +5,7 @@ clock buffer into its next stage, from a tank-like source at 2.0, 2.4 and 2.8 GH
 vsupply vdd 0 {vdd}
 iref 0 iref {ref_current}
 rref iref 0 1meg
-xbias iref vdd pbias dacbias detbias bufbias vdd 0 bias
+xbias iref vdd 0 0 0 0 pbias dacbias detbias bufbias vdd 0 bias
 
 * TANK-LIKE SOURCE
 * 150 ohm a side, each node between 0.15 and 1.15 V as in the running tank

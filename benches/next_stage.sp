@@ -5,7 +5,7 @@ next stage: share of its current steered against differential input, at the buff
 vsupply vdd 0 {vdd}
 iref 0 iref {ref_current}
 rref iref 0 1meg
-xbias iref vdd pbias dacbias detbias bufbias vdd 0 bias
+xbias iref vdd 0 0 0 0 pbias dacbias detbias bufbias vdd 0 bias
 
 * BUFFER FROM A TANK-LIKE SOURCE
 * The sweep takes its common mode from this buffer while it switches. That average sits

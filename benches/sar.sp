@@ -36,7 +36,7 @@ rcomp compsrc comp 1k
 
 * DUT AND LOADS
 * clkcomp carries an estimate of the StrongARM clock load
-xdut cal_clk en comp code0 code1 code2 code3 done clkcomp vdd 0 sar_cal
+xdut cal_clk en comp code0 code1 code2 code3 halfstep done clkcomp vdd 0 sar_cal
 cl0 code0 0 20f
 cl1 code1 0 20f
 cl2 code2 0 20f
@@ -46,13 +46,14 @@ clc clkcomp 0 30f
 
 .control
 set num_threads=1
-save v(vdd) v(target) v(code) v(done) v(en) v(comp) v(clkcomp) v(code0) v(code1) v(code2) v(code3)
+save v(vdd) v(target) v(code) v(done) v(en) v(comp) v(clkcomp) v(code0) v(code1) v(code2) v(code3) v(halfstep)
 tran 20p 330n
 
 * MEASURES
 let half = v(vdd)[0]/2
 let t_en = -1
 let t_done = -1
+let t_half = -1
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 meas tran code_idle find v(code) at=45n
@@ -61,6 +62,9 @@ meas tran code_settled find v(code) at=260n
 meas tran code_final find v(code) at=299n
 meas tran code_reset find v(code) at=320n
 meas tran done_reset find v(done) at=320n
+meas tran half_idle find v(halfstep) at=45n
+meas tran t_half when v(halfstep)=$&half rise=1
+meas tran half_reset find v(halfstep) at=320n
 
 * CHECKS
 * A missing edge leaves its time at -1 and counts as an error.
@@ -78,11 +82,19 @@ end
 if abs(code_reset - 8) > 0.1 | done_reset > half
   let errors = errors + 1
 end
+* the half step rises with the final code, and done one clock later
+if half_idle > half | half_reset > half | t_half < t_en | t_done - t_half < 15n
+  let errors = errors + 1
+end
 let final = code_final
 echo "final_code = $&final"
 if t_done > t_en & t_en > 0
   let done_ns = (t_done - t_en)*1e9
   echo "done_ns = $&done_ns"
+end
+if t_half > t_en & t_en > 0
+  let half_to_done_ns = (t_done - t_half)*1e9
+  echo "half_to_done_ns = $&half_to_done_ns"
 end
 echo "code_errors = $&errors"
 .endc

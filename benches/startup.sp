@@ -27,7 +27,10 @@ xc2 lo 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_2
 xc3 hi 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
 * DUT, band code 1000
-xosc vdd 0 irefp amp_ref clk enpin lo lo lo hi code0 code1 code2 code3 outp outn comp oscillator
+xhalf lo 0 0 vdd vdd half sky130_fd_sc_hd__buf_1
+rbandlo lo bandlo 1k
+rbandhi hi bandhi 1k
+xosc vdd 0 irefp amp_ref clk enpin bandlo bandlo bandlo bandhi code0 code1 code2 code3 half outp outn comp oscillator
 xload outp outn vdd 0 next_stage
 xcl comp 0 0 vdd vdd compbuf sky130_fd_sc_hd__buf_2
 

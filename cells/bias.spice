@@ -1,14 +1,26 @@
 * bias lines from the 100 uA reference
-.subckt bias iref en pbias dacbias detbias bufbias vdd vss
+.subckt bias iref en band0 band1 band2 band3 pbias dacbias detbias bufbias vdd vss
 
 * REFERENCE DIODE
 * 20/1 um: VGS near 0.75 V at 100 uA, long for mirror matching
 xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
 xcin iref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* NMOS SINKS
-* tail DAC reference, 100 uA
-xmdac dacbias iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
+* TAIL DAC REFERENCE
+* 120 uA plus 8 uA a band step, so the DAC's unit follows the tank's loss from band 0 to
+* band 15 (twice the current at band 15) and every band gets the same relative range.
+* It runs while disabled too, so the DAC's bias line is settled at enable.
+xmdac dacbias iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xmband0 sband0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+xsband0 dacbias band0 sband0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmband1 sband1 iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xsband1 dacbias band1 sband1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmband2 sband2 iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=2 ad=0.93 as=1.86 pd=6.98 ps=13.96
+xsband2 dacbias band2 sband2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmband3 sband3 iref vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=4 ad=1.86 as=2.78 pd=13.96 ps=20.94
+xsband3 dacbias band3 sband3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OTHER SINKS
 * detector, 10 uA
 xmdet detbias iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS mirror feed, 50 uA
@@ -16,7 +28,7 @@ xmpf pmir iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=
 
 * PMOS SOURCES
 xmpd pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=10.6 ps=21.2
-* pbias, 25 uA into 10 kohm: 0.25 V keeps tail = pbias + VSG low enough for the DAC at 1.7 V
+* pbias, 25 uA into 9.4 kohm: 0.24 V keeps tail = pbias + VSG low enough for the DAC at 1.7 V
 xmpb pbias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrpb pbias vss vss sky130_fd_pr__res_high_po w=1 l=29.5
 xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15

@@ -1,5 +1,5 @@
 * analog part of feltank: core, resonator, detection and clock output
-.subckt oscillator vdd vss iref amp_ref clk en band0 band1 band2 band3 code0 code1 code2 code3 outp outn comp
+.subckt oscillator vdd vss iref amp_ref clk en band0 band1 band2 band3 code0 code1 code2 code3 half outp outn comp
 
 * INPUT BUFFERS
 * band lines drive up to 0.5 pF of switch gate, en reaches four blocks
@@ -10,8 +10,8 @@ xbb3 band3 vss vss vdd vdd bnd3 sky130_fd_sc_hd__buf_2
 xben en vss vss vdd vdd enable sky130_fd_sc_hd__buf_2
 
 * BLOCKS
-xbias iref enable pbias dacbias detbias bufbias vdd vss bias
-xcore tankp tankn code0 code1 code2 code3 bnd0 bnd1 bnd2 bnd3 enable dacbias pbias vdd vss core
+xbias iref enable bnd0 bnd1 bnd2 bnd3 pbias dacbias detbias bufbias vdd vss bias
+xcore tankp tankn code0 code1 code2 code3 half bnd0 bnd1 bnd2 bnd3 enable dacbias pbias vdd vss core
 xres tankp tankn resonator
 xdet tankp tankn amp_ref det rep enable detbias vdd vss peak_detector
 xcmp det rep clk comp vdd vss comparator

@@ -1,75 +1,70 @@
-* binary-weighted PMOS tail current DAC
-.subckt tail_dac tail code0 code1 code2 code3 band0 band1 band2 band3 en bias vdd vss
+* gate-switched PMOS tail DAC, 51 half units of 24/0.25
+.subckt tail_dac tail code0 code1 code2 code3 half en bias vdd vss
 
 * REFERENCE
-* 10 um carries the 100 uA from the bias block: 10 uA an um at VSG near 1.2 V, VDSAT near 0.25 V
-xmref bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.90 pd=10.6 ps=21.2
+* two half units carry the bias block's 120 uA (plus 8 uA a band step), so a half unit
+* carries half the reference: 60 uA at band 0 and 124 uA at band 15
+xmref bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* 0.8 pF against vdd: a larger decoupling capacitor holds the gate charge of a switched
+* segment on the line for longer and slows each trial's settling
 xcdec bias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * SEGMENTS
-* 1 um a 10 uA unit at L = 0.25 um; switches as wide as their mirrors, 40 mV at full current
-* base: 1400 uA
-xmbase d_base bias vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.25 nf=28 ad=20.30 as=21.75 pd=148.1 ps=158.7
-xsbase tail enb d_base vdd sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.30 as=21.75 pd=148.1 ps=158.7
-* b0: 90 uA
-xmb0 d_b0 bias vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.30 as=2.61 pd=9.6 ps=19.2
-xsb0 tail g_b0 d_b0 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.30 as=2.61 pd=9.6 ps=19.2
-* b1: 180 uA
-xmb1 d_b1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=3.91 pd=19.2 ps=28.7
-xsb1 tail g_b1 d_b1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.91 pd=19.2 ps=28.7
-* b2: 360 uA
-xmb2 d_b2 bias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.25 nf=7 ad=4.47 as=5.97 pd=32.6 ps=43.5
-xsb2 tail g_b2 d_b2 vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=7 ad=4.47 as=5.97 pd=32.6 ps=43.5
-* b3: 720 uA
-xmb3 d_b3 bias vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.25 nf=14 ad=10.44 as=11.93 pd=76.1 ps=86.9
-xsb3 tail g_b3 d_b3 vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=14 ad=10.44 as=11.93 pd=76.1 ps=86.9
-* t0: 160 uA
-xmt0 d_t0 bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=3 ad=1.55 as=3.09 pd=11.2 ps=22.5
-xst0 tail g_t0 d_t0 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=3 ad=1.55 as=3.09 pd=11.2 ps=22.5
-* t1: 320 uA
-xmt1 d_t1 bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.25 nf=6 ad=4.64 as=6.19 pd=33.7 ps=45.0
-xst1 tail g_t1 d_t1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=6 ad=4.64 as=6.19 pd=33.7 ps=45.0
-* t2: 640 uA
-xmt2 d_t2 bias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=13 ad=8.57 as=9.99 pd=62.6 ps=73.0
-xst2 tail g_t2 d_t2 vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=13 ad=8.57 as=9.99 pd=62.6 ps=73.0
-* t3: 1280 uA
-xmt3 d_t3 bias vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=0.25 nf=26 ad=18.56 as=19.99 pd=135.5 ps=146.0
-xst3 tail g_t3 d_t3 vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=26 ad=18.56 as=19.99 pd=135.5 ps=146.0
+* 8 um fingers at L = 0.25 um: VSD - VDSAT stays above 0.1 V at the calibrated code
+* at ss_hot band 15, where the tail sits near 1.35 V
+xmbase tail gbase vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=60 ad=69.6 as=71.92 pd=497.4 ps=513.98 ; 20 half units, 10 units of base
+xmhalf tail ghalf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; half step, added with the final code
+xmt0 tail gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xmt1 tail gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.25 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+xmt2 tail gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.25 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+xmt3 tail gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=384 l=0.25 nf=48 ad=55.68 as=58 pd=397.92 ps=414.5
+
+* GATE SWITCHES
+* A segment's gate goes to the bias line when on and to vdd when off, so no switch
+* sits in the current path. The base follows en alone.
+xpbase gbase en bias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xubase gbase en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xphalf ghalf onhalf bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuhalf ghalf onhalf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt0 gt0 ont0 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xut0 gt0 ont0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt1 gt1 ont1 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xut1 gt1 ont1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt2 gt2 ont2 bias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xut2 gt2 ont2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt3 gt3 ont3 bias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xut3 gt3 ont3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SWITCH DRIVERS
-* NAND of bit and en drives each switch gate low
-xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb0a g_b0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb0b g_b0 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb0a g_b0 band0 x_b0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb0b x_b0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb1a g_b1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb1b g_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb1a g_b1 band1 x_b1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb1b x_b1 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb2a g_b2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb2b g_b2 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb2a g_b2 band2 x_b2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb2b x_b2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb3a g_b3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpb3b g_b3 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb3a g_b3 band3 x_b3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnb3b x_b3 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt0a g_t0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt0b g_t0 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt0a g_t0 code0 x_t0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt0b x_t0 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt1a g_t1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt1b g_t1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt1a g_t1 code1 x_t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt1b x_t1 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt2a g_t2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt2b g_t2 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt2a g_t2 code2 x_t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt2b x_t2 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt3a g_t3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xpt3b g_t3 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt3a g_t3 code3 x_t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnt3b x_t3 en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* bit and en, as NAND and inverter
+xahalfp nhalf half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbhalfp nhalf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xahalfn nhalf half shalf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbhalfn shalf en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xihalfp onhalf nhalf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xihalfn onhalf nhalf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat0p nt0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt0p nt0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat0n nt0 code0 st0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt0n st0 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xit0p ont0 nt0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xit0n ont0 nt0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat1p nt1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt1p nt1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat1n nt1 code1 st1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt1n st1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xit1p ont1 nt1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xit1n ont1 nt1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat2p nt2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt2p nt2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat2n nt2 code2 st2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt2n st2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xit2p ont2 nt2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xit2n ont2 nt2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat3p nt3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt3p nt3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xat3n nt3 code3 st3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbt3n st3 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xit3p ont3 nt3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xit3n ont3 nt3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

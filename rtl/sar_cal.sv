@@ -4,6 +4,7 @@ module sar_cal (
   input  logic       en,    // asynchronous, low resets everything
   input  logic       comp,  // swing above the reference
   output logic [3:0] code,
+  output logic       half,  // half a tail step, added with the final code
   output logic       done
 );
 
@@ -23,6 +24,7 @@ module sar_cal (
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
       code    <= 4'b1000;
+      half    <= 1'b0;
       trial   <= 4'b1000;
       settled <= 1'b0;
       done    <= 1'b0;
@@ -33,6 +35,7 @@ module sar_cal (
         settled <= !settled;
         if (settled) begin
           code  <= (comp ? code & ~trial : code) | (trial >> 1);
+          half  <= trial[0];
           trial <= trial >> 1;
         end
       end
