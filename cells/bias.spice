@@ -28,10 +28,13 @@ xmpf pmir iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=
 
 * PMOS SOURCES
 xmpd pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=10.6 ps=21.2
-* pbias, 25 uA into 9.4 kohm: 0.24 V keeps tail = pbias + VSG low enough for the DAC at 1.7 V
-xmpb pbias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrpb pbias vss vss sky130_fd_pr__res_high_po w=1 l=29.5
-xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* pbias, 100 uA into 2.7 kohm: 0.27 V keeps tail = pbias + VSG low enough for the DAC at
+* 1.7 V. At enable the tank's common mode rises by about 0.45 V and pushes the PMOS gates up
+* through their coupling capacitors; the low resistance and 1.8 pF hold pbias under 0.53 V
+* at ss_cold and bring it back within about 10 ns (0.76 V and 20 ns with 25 uA and 0.45 pF).
+xmpb pbias pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
+xrpb pbias vss vss sky130_fd_pr__res_high_po w=1 l=8.5
+xcpb pbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * buffer bias, 100 uA, cut when disabled
 xmbb bsw pmir vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=21.2 ps=31.7
 xsbb bufbias enb bsw vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
