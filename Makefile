@@ -23,9 +23,28 @@ test:
 
 # MAIN JOB
 calibrate: cosim
-	signoff sim signoff/feltank.toml calibrate --corner tt --samples 0 --out build/calibrate
+	signoff sim configs/typical.toml calibrate --out build/calibrate
 
 clean:
 	rm -rf $(COSIM_DIR)
 
 .PHONY: all cosim test calibrate clean
+
+# LAYOUT
+# Magic draws every block afresh from the script, and the default goal builds them for sign-off.
+LAYOUT_DIR := build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: layout
+
+layout:
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
+		|| { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	grep -q "^LAYOUT DONE" $(LAYOUT_DIR)/magic.log || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
+
+.PHONY: layout layout-png

@@ -7,18 +7,18 @@ xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=
 xcin iref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * TAIL DAC REFERENCE
-* 120 uA plus 8 uA a band step, so the DAC's unit follows the tank's loss from band 0 to
+* 480 uA plus 32 uA a band step, so the DAC's unit follows the tank's loss from band 0 to
 * band 15 (twice the current at band 15) and every band gets the same relative range.
 * It runs while disabled too, so the DAC's bias line is settled at enable.
-xmdac dacbias iref vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xmband0 sband0 iref vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xsband0 dacbias band0 sband0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmband1 sband1 iref vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
-xsband1 dacbias band1 sband1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmband2 sband2 iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=2 ad=0.93 as=1.86 pd=6.98 ps=13.96
-xsband2 dacbias band2 sband2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmband3 sband3 iref vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=4 ad=1.86 as=2.78 pd=13.96 ps=20.94
-xsband3 dacbias band3 sband3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdac dacbias iref vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+xmband0 sband0 iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=2 ad=0.93 as=1.86 pd=6.98 ps=13.96
+xsband0 dacbias band0 sband0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmband1 sband1 iref vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=4 ad=1.86 as=2.78 pd=13.96 ps=20.94
+xsband1 dacbias band1 sband1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmband2 sband2 iref vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.92 ps=34.9
+xsband2 dacbias band2 sband2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmband3 sband3 iref vss vss sky130_fd_pr__nfet_01v8 w=51.2 l=1 nf=16 ad=7.42 as=8.35 pd=55.84 ps=62.82
+xsband3 dacbias band3 sband3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * OTHER SINKS
 * detector, 10 uA

@@ -4,8 +4,8 @@
 * FIXED PART
 * code 0 at 2.79 GHz at typical on the schematic, for 2.6 GHz at ss_hot once drawn; two
 * halves turned opposite ways load tankp and tankn alike with their bottom plates
-xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
 * UNITS
 * Bit k has 2^k unit MIMs of 10 x 10 um a side (about 84 fF of differential step at tt)

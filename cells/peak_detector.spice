@@ -1,46 +1,94 @@
-* source-follower peak detector with replica
+* two-sided source-follower peak detector with replicas
 .subckt peak_detector tankp tankn amp_ref det rep en ibias vdd vss
 
 * COUPLING AND GATE BIAS
+* Each tank node drives two MIM capacitors, one for the PMOS gates biased at amp_ref and one for
+* the NMOS gates biased at ref0.
 xcouplep gatep tankp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF, bottom plate on the tank; the gate keeps 98% of the swing
 xcouplen gaten tankn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xbiasp amp_ref gatep vss sky130_fd_pr__res_high_po w=0.35 l=15 ; 15 kohm, 6 ns with the coupling capacitor and 1% of the tank conductance
+xcoupletp gatetp tankp sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF; the gate keeps 99% of the swing
+xcoupletn gatetn tankn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xbiasp amp_ref gatep vss sky130_fd_pr__res_high_po w=0.35 l=15 ; 15 kohm, 6 ns with the coupling capacitor
 xbiasn amp_ref gaten vss sky130_fd_pr__res_high_po w=0.35 l=15
+xbiastp ref0 gatetp vss sky130_fd_pr__res_high_po w=0.35 l=15
+xbiastn ref0 gatetn vss sky130_fd_pr__res_high_po w=0.35 l=15
 xdecouple amp_ref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, 2 ns with the 1 kohm source
 
-* FOLLOWERS
-xfollowp vss gatep hold hold sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; body at source so hold follows the gate one for one; about 7 fF on the tank
-xfollown vss gaten hold hold sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 ; 60 fF
+* BOTTOM FOLLOWERS
+* holdb - repb follows amp_ref - dip with a gain of about 0.8.
+xfollowp vss gatep holdb holdb sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; body at source
+xfollown vss gaten holdb holdb sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xholdb holdb vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 ; 27 fF, det - rep ripple under 1 mV
+xreplicab vss vss repb repb sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same device as a follower
+xrepbhold repb vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
-* REPLICA
-* The replica has a follower's full width and about 3.8 times the followers' current, so its density matches their peak.
-* A fifth-width replica at L = 0.15 um would carry 15 mV of threshold mismatch.
-xreplica vss vss replica replica sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same device as a follower
-xreplicahold replica vss sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 ; matches the hold node
+* TOP FOLLOWERS
+* rept - holdt follows amp_ref - rise with a gain within 9% of the bottom half's at every corner,
+* so both halves are summed with equal weight.
+xfollowtp vdd gatetp holdt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the top half adds 10 fF on each tank node, 5 fF of it wire estimate
+xfollowtn vdd gatetn holdt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdt holdt vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xreplicat vdd ref1 rept vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same device as a follower
+xrepthold rept vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
-* RIPPLE FILTERS
-* Equal filters on both outputs cut the hold node's ripple and let the comparator's kickback land as common mode.
-xfilterd hold det vss sky130_fd_pr__res_high_po w=0.35 l=6.5 ; 7 kohm
-xfilterdc det vss sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 ; 70 fF, 0.5 ns
-xfilterr replica rep vss sky130_fd_pr__res_high_po w=0.35 l=6.5
-xfilterrc rep vss sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
+* REFERENCES
+* ref1 - ref0 is amp_ref less 3.5 to 4.5 mV at every corner. The references run while en is low.
+* Switched with en, ref0 had not settled 85 ns after enable, because it charges the top coupling
+* capacitors from its 10 uA source.
+xref0 vss vss ref0 ref0 sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; leaves 0.2 V above ref1 at ss_cold; at L = 0.25 DIBL took 13 mV off amp_ref
+xref1 vss amp_ref ref1 ref1 sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* BIAS MIRROR
-xmirror ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA in, long for matching
-xsourcef hold ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA, sets how fast hold rises
-xsourcer replica ibias vdd vdd sky130_fd_pr__pfet_01v8 w=15.1 l=1 ad=4.38 as=4.38 pd=30.78 ps=30.78 ; 38 uA, centres the threshold between 0 C and 100 C
-xenable ibias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the mirror off while en is low
+* SUM
+* det and rep are the midpoints of holdb and rept, and of repb and holdt.
+* xcross carries (k - 1) times the summing current between the replicas, where k = 3.6 is the
+* replica to hold current ratio, so that each replica loses the same share of its current as its
+* followers. Without it the summing current moves the threshold by -0.4% (ff_hot) to -3.3% (tt).
+xsumholdb holdb det vss sky130_fd_pr__res_high_po w=0.35 l=40 ; 38 kohm, det - rep follows a falling swing at 24 mV/ns at ss_hot
+xsumrept rept det vss sky130_fd_pr__res_high_po w=0.35 l=40
+xsumrepb repb rep vss sky130_fd_pr__res_high_po w=0.35 l=40
+xsumholdt holdt rep vss sky130_fd_pr__res_high_po w=0.35 l=40
+xcross repb rept vss sky130_fd_pr__res_high_po w=0.35 l=31 ; 30 kohm
+xfilterd det vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 ; 30 fF; equal on both outputs, so kickback lands as common mode
+xfilterr rep vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+
+* BIAS, ALWAYS ON
+xmirror ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA in; at 16/1 ref1's source keeps 80 mV above VDSAT at ss_cold
+xsource0 ref0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsource1 ref1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsourcen nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsinkd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ENABLED CURRENTS
+* Replicas carry 3.6 times the hold current, which puts the threshold between 0.984 V (ss_hot) and
+* 1.016 V (ff_cold) on sinusoids.
+* The switches drop 14 mV (PMOS) and 7 mV (NMOS), the same within 1.2 mV for hold and replica.
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xswitchholdb switchholdb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsourceholdb holdb ibias switchholdb vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA
+xswitchrepb switchrepb enb vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=14.98 ps=14.98
+xsourcerepb repb ibias switchrepb vdd sky130_fd_pr__pfet_01v8 w=57.6 l=1 ad=16.70 as=16.70 pd=115.78 ps=115.78 ; 36 uA
+xsinkholdt holdt nbias switchholdt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
+xswitchholdt switchholdt en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkrept rept nbias switchrept vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.18 as=4.18 pd=29.38 ps=29.38 ; 36 uA
+xswitchrept switchrept en vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
 * WIRE ESTIMATES
-cwtankp tankp vss 8f ; wire and coupling capacitor bottom plate
-cwtankn tankn vss 8f
+cwtankp tankp vss 13f ; wire and two coupling capacitor bottom plates
+cwtankn tankn vss 13f
 cwgatep gatep vss 1f
 cwgaten gaten vss 1f
-cwhold hold vss 2f
-cwreplica replica vss 2f
+cwgatetp gatetp vss 1f
+cwgatetn gatetn vss 1f
+cwholdb holdb vss 2f
+cwrepb repb vss 2f
+cwholdt holdt vss 2f
+cwrept rept vss 2f
+cwref0 ref0 vss 2f
+cwref1 ref1 vss 2f
 cwdet det vss 3f
 cwrep rep vss 3f
 cwibias ibias vss 2f
+cwnbias nbias vss 2f
 cwamp amp_ref vss 2f
 .ends

@@ -2,9 +2,12 @@
 .subckt tail_dac tail code0 code1 code2 code3 half en bias vdd vss
 
 * REFERENCE
-* two half units carry the bias block's 120 uA (plus 8 uA a band step), so a half unit
-* carries half the reference: 60 uA at band 0 and 124 uA at band 15
-xmref bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.25 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* eight half units carry the bias block's 480 uA (plus 32 uA a band step), so a half unit
+* carries an eighth of it: 60 uA at band 0 and 120 uA at band 15. The reference runs at
+* four times a segment's density-matched minimum because its gm alone pulls the bias line
+* back after a segment's gate charge lands on it: with two units (120 uA) the step from
+* code 7 to 8 took 22 ns at tt and 42 ns at ss_hot to settle within 1%.
+xmref bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.25 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
 * 0.8 pF against vdd: a larger decoupling capacitor holds the gate charge of a switched
 * segment on the line for longer and slows each trial's settling
 xcdec bias vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -21,16 +24,18 @@ xmt3 dacout gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=512 l=0.25 nf=64 ad=74.24 as=7
 
 * GATE SWITCHES
 * A segment's gate goes to the bias line when its bit is high and to vdd when low, so
-* no switch sits in the segment's current path.
-xphalf ghalf half bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* no switch sits in the segment's current path. The pass devices are low-threshold: with
+* its source near 0.8 V a standard nfet has under 0.1 V of overdrive at ss_hot, and bit 3's
+* gate then took 20 ns to reach the bias line.
+xphalf ghalf half bias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xuhalf ghalf half vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt0 gt0 code0 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpt0 gt0 code0 bias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xut0 gt0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt1 gt1 code1 bias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xut1 gt1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpt2 gt2 code2 bias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xut2 gt2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpt3 gt3 code3 bias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt1 gt1 code1 bias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xut1 gt1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpt2 gt2 code2 bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xut2 gt2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpt3 gt3 code3 bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xut3 gt3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ENABLE SWITCH
