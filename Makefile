@@ -22,7 +22,8 @@ test:
 	python3 -m pytest -q tests
 
 # MAIN JOB
-calibrate: cosim
+# One whole-circuit calibration at typical and mid band, about 1.5 minutes on one thread.
+calibrate: cosim extracted
 	signoff sim configs/typical.toml calibrate --out build/calibrate
 
 clean:
@@ -34,8 +35,9 @@ clean:
 # Magic draws every block afresh from the script, and the default goal builds them for sign-off.
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := pair tail_dac cap_bank
 
-all: layout
+all: extracted
 
 layout:
 	rm -rf $(LAYOUT_DIR)
@@ -44,7 +46,17 @@ layout:
 		|| { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	grep -q "^LAYOUT DONE" $(LAYOUT_DIR)/magic.log || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 
+# Whole-circuit benches simulate Magic's extraction with its parallel fingers merged.
+extracted: layout
+	rm -rf build/merged
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell > $(LAYOUT_DIR)/extract_$$cell.log 2>&1 \
+			|| { tail -20 $(LAYOUT_DIR)/extract_$$cell.log; exit 1; }; \
+		python3 scripts/merge_extracted.py build/extracted/$$cell.spice cells/$$cell.spice build/merged/$$cell.spice \
+			|| exit 1; \
+	done
+
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
-.PHONY: layout layout-png
+.PHONY: layout extracted layout-png

@@ -105,7 +105,7 @@ print(f"decision_ns = {worst(delays, 'min') * 1e9:.3f}")
 
 # DETECTOR IN THE RUNNING CIRCUIT
 # det - rep against the settled swing of every trial and of the calibrated state,
-# interpolated to zero
+# with the zero taken from a line through the three points nearest it
 amplitudes.append(amp)
 differences.append(average(t, w["det_rep"], start, stop))
 threshold = crossing_level(amplitudes, differences)

@@ -218,28 +218,30 @@ def slope(x, y):
     return float(np.sum(dx * (y - y.mean())) / np.sum(dx * dx))
 
 
-def crossing_level(x, y):
-    """x at which y crosses zero, interpolated between neighbouring points sorted by x.
+def crossing_level(x, y, nearest=3):
+    """x at which y is zero, from a least-squares line through the points nearest zero.
 
-    Points may come in any order. Where y changes sign more than once, the crossings
-    are averaged.
+    The points may come in any order and need not straddle zero, as when every trial
+    of a search lands on one side of a threshold. The zero must lie within the span
+    of x widened by half that span on each side.
     """
     x, y = _series(x, y, "crossing_level")
     if len(x) < 2:
         raise MeasureError(f"crossing_level: need two or more points, got {len(x)}")
-    order = np.argsort(x, kind="stable")
-    x, y = x[order], y[order]
-    levels = []
-    for i in range(len(x) - 1):
-        if y[i] == 0:
-            levels.append(x[i])
-        elif y[i] * y[i + 1] < 0:
-            levels.append(x[i] + (x[i + 1] - x[i]) * y[i] / (y[i] - y[i + 1]))
-    if y[-1] == 0:
-        levels.append(x[-1])
-    if not levels:
-        raise MeasureError(f"crossing_level: y keeps one sign over x from {x[0]:g} to {x[-1]:g}")
-    return float(np.mean(levels))
+    order = np.argsort(np.abs(y), kind="stable")[:max(2, nearest)]
+    near_x, near_y = x[order], y[order]
+    if len(np.unique(near_x)) < 2:
+        raise MeasureError(f"crossing_level: the points nearest zero share one x ({near_x[0]:g})")
+    gradient = slope(near_x, near_y)
+    if abs(gradient) * np.ptp(near_x) <= 1e-12 * max(1.0, float(np.max(np.abs(near_y)))):
+        raise MeasureError("crossing_level: y does not change with x near zero")
+    level = float(near_x.mean() - near_y.mean() / gradient)
+    span = x.max() - x.min()
+    if not x.min() - span / 2 <= level <= x.max() + span / 2:
+        raise MeasureError(
+            f"crossing_level: zero at {level:g} lies far outside x from {x.min():g} to {x.max():g}"
+        )
+    return level
 
 
 def tank_q(freq, zmag):

@@ -324,13 +324,13 @@ def test_half_span_of_flat_trace_and_bad_window():
 # CROSSING LEVEL
 
 def test_crossing_level_known_answer():
-    # y = 2 - 2x crosses zero at x = 1
+    # y = 2 - 2x is zero at x = 1
     assert measure.crossing_level([0.5, 0.9, 1.2], [1.0, 0.2, -0.4]) == pytest.approx(1.0)
 
 
 def test_crossing_level_any_order():
-    forward = measure.crossing_level([0.8, 1.1], [0.03, -0.06])
-    backward = measure.crossing_level([1.1, 0.8], [-0.06, 0.03])
+    forward = measure.crossing_level([0.8, 1.1, 1.4], [0.03, -0.06, -0.15])
+    backward = measure.crossing_level([1.4, 1.1, 0.8], [-0.15, -0.06, 0.03])
     assert forward == pytest.approx(0.9)
     assert backward == pytest.approx(0.9)
 
@@ -339,9 +339,25 @@ def test_crossing_level_rising():
     assert measure.crossing_level([0.0, 2.0], [-1.0, 3.0]) == pytest.approx(0.5)
 
 
-def test_crossing_level_no_crossing():
-    with pytest.raises(MeasureError, match="keeps one sign"):
-        measure.crossing_level([0.8, 0.9, 1.0], [0.3, 0.2, 0.1])
+def test_crossing_level_one_side():
+    # every point above zero, as when no trial of a search reached the threshold
+    assert measure.crossing_level([0.7, 0.8, 0.9], [0.25, 0.15, 0.05]) == pytest.approx(0.95)
+
+
+def test_crossing_level_uses_points_nearest_zero():
+    # a far point off the line does not move the zero found from the near ones
+    level = measure.crossing_level([0.2, 0.9, 1.0, 1.1], [5.0, 0.1, 0.0, -0.1])
+    assert level == pytest.approx(1.0)
+
+
+def test_crossing_level_far_outside():
+    with pytest.raises(MeasureError, match="far outside"):
+        measure.crossing_level([0.9, 1.0], [1.0, 0.99])
+
+
+def test_crossing_level_flat():
+    with pytest.raises(MeasureError, match="does not change"):
+        measure.crossing_level([0.9, 1.0, 1.1], [0.2, 0.2, 0.2])
 
 
 def test_crossing_level_garbled():
