@@ -60,3 +60,10 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 .PHONY: layout extracted layout-png
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+crossings: cosim extracted
+	signoff run configs/crossings.toml --out build/crossings
+
+.PHONY: crossings

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Each entry is a failure met while building, with its cause and the fix that went in.
 
 Tank capacitance far below the budget
 -------------------------------------
@@ -69,3 +69,72 @@ at the buffer's output level, vdd less 0.3 V. At tt it steers 92.8% of its curre
 for 99% at ff_hot and 94% at 0.44 V there, against a calibrated swing of 0.48 V at ff_hot in
 sign-off run 1. The row keeps its tt basis, and the buffer was not changed. The sweep figures are
 from `signoff sim` of the next_stage bench at each corner on 2026-12-23.
+
+The drawn core took the top of the band
+----------------------------------------
+
+The first layout of the pair and the bank moved band code 0 at ss_hot from 2.670 GHz on the
+schematic to 2.474 GHz, under the 2.55 GHz limit. The extracted bank carried 218 fF more than its
+schematic at code 0. Metal4 ran over every MIM and was counted as met3 to met4 coupling on top of the
+device, and the differential switches' two nodes faced each other along every finger in metal1. The
+pair's tank lines crossed the opposite gate lines (44 fF a side across each coupling capacitor).
+The second layout keeps metal off the MIMs except the top-plate strap, collects each switch node at
+its own end of the fingers, and runs each tank bus beside the gate bar of its own phase. The pair
+now adds 43 fF of differential tank capacitance instead of 69 fF, and the bank's range is 1287 fF
+at tt against 1351 fF on its schematic. What stays fixed was taken out of the fixed MIM (two halves
+of 16.1 um instead of one of 24.3 um).
+
+Poly resistors across the bank's MIMs
+-------------------------------------
+
+To hold the off nodes at the tank's DC level we first put a kit poly resistor across each MIM. We had
+taken res_high_po at 2 kohm per square, but it is about 320 ohm per square, so the intended 200 kohm
+came out at 32 kohm. A resistor that low loads the tank whenever its unit is on (the full swing sits
+across it), and the bit 0 unit's Q fell from 35 to 25. A long enough poly resistor carries so much
+capacitance to the substrate that it is lossy at 2.4 GHz as well. The resistors are now long NMOS
+(0.42/4) switched off by the band bit, which leave the unit Q at 34.
+
+Gate charge slowed the DAC at enable and in the search
+------------------------------------------------------
+
+The first gate-switched DAC turned the base and code 1000 on at enable, and their gate charge lifted
+the bias line, so the tail current arrived late and start-up grew from 20 ns to 31 ns at ss_cold and
+39 ns at ss_hot. One enable switch at the DAC's output now cuts the current while the gates of the
+base and code 1000 already sit on the bias line, and start-up is back to 18 ns at ss_cold. In the
+search, the step from code 7 to 8 then took 22 ns at tt and 42 ns at ss_hot to settle within 1%. The
+bias line was not the slow part: bit 3's gate reached the bias line through an nfet pass device with
+under 0.1 V of overdrive (its source near 0.8 V, with body effect). Low-threshold pass devices and a
+reference four times as strong bring the settling to 14.5 ns at ss_hot.
+
+The DAC's mirrors lose current at low VSD
+-----------------------------------------
+
+At ss_hot band 15 the first DAC delivered 4.21 mA against 5.15 mA nominal, because its mirror
+outputs sit at 0.38 V of VSD against 1.0 V at the reference diode. The search takes out any such
+scale error, so we kept the mirrors at L = 0.25 um and gave the DAC its range and headroom through
+proportional band steering and wider units instead.
+
+A lower pbias cost amplitude
+----------------------------
+
+Moving pbias from 0.24 V to 0.14 V to give the DAC more headroom lowered the tail by 0.1 V, but the
+tank's top then met the PMOS pair's triode edge sooner, and at ss_hot band 15 the amplitude at code 10
+fell from 0.90 V to 0.83 V. pbias stays near 0.27 V at ss.
+
+Extracted core ten times slower
+-------------------------------
+
+Magic extracts every finger and unit as a device of its own (931 MOS devices in the three drawn
+blocks against about 60 in their schematics), and a whole-circuit calibration on the extracted core
+ran past its 6 minute time-out. scripts/merge_extracted.py merges parallel fingers and wiring
+capacitors into one device or capacitor each, keeping every width, junction area and capacitance,
+and the whole-circuit runs use that netlist (about 1.5 minutes for one calibration). Merged devices
+take one mismatch draw each, where the fingers would have taken many.
+
+A bench net named like a control vector
+---------------------------------------
+
+The sar bench's new half-step net was first called half, which is also the name of a vector in its
+control section (half the supply). v(half) then found nothing and the run gave no figure. The net is
+now halfstep.
+
