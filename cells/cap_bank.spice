@@ -2,8 +2,8 @@
 .subckt cap_bank tankp tankn band0 band1 band2 band3 vdd vss
 
 * FIXED PART
-* code 0 at 2.79 GHz at typical on the schematic, for 2.6 GHz at ss_hot once drawn; two
-* halves turned opposite ways load tankp and tankn alike with their bottom plates
+* sets code 0 at 2.63 GHz at ss_hot and code 15 at 2.18 GHz at ff_hot on the extracted core,
+* inside 2.6 to 2.2 GHz; two halves turned opposite ways load tankp and tankn alike
 xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 

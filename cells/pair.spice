@@ -2,20 +2,22 @@
 .subckt pair tankp tankn tail pbias vss vdd
 
 * NMOS pair, gates cross-coupled directly
-* 80 um in 16 fingers: gm/Id near 12 at 1.5 mA, loop gain about 5 at start-up
+* 80 um in 16 fingers: 17 mS at the start-up point at ss_cold (gm/Id near 11), with the PMOS
+* a small-signal loop gain near 4.6 on a 320 ohm tank
 xmn1 tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.6 ps=95.2
 xmn2 tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.6 ps=95.2
 
 * PMOS pair, well on tail to keep the drain junctions off vdd
-* 160 um in 32 fingers: VSG near 0.95 V at 1.5 mA, so tail = pbias + VSG leaves the DAC saturated
+* 160 um in 32 fingers: 11.6 mS and VSG near 1.0 V at the start-up point at ss_cold, so
+* tail = pbias + VSG leaves the DAC saturated
 xmp1 tankp gatep tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 xmp2 tankn gaten tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 
-* PMOS gate coupling, about 1 pF, ten times Cgs so little swing is lost
+* PMOS gate coupling, about 1 pF, 6.6 times the gate's capacitance, so the gates keep 87% of the swing
 xcc1 gatep tankn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 gaten tankp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* gate bias, about 2 kohm: R_b(Cc + Cgs) near 2.5 ns, 7% of the tank's loss
+* gate bias, about 2 kohm: R_b(Cc + Cgs) near 2.3 ns, about 6% of the tank's loss
 xrb1 gatep pbias vss sky130_fd_pr__res_high_po_0p69 l=3.2
 xrb2 gaten pbias vss sky130_fd_pr__res_high_po_0p69 l=3.2
 .ends
