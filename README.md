@@ -2,10 +2,10 @@
 
 feltank is a 2.4 GHz digitally tuned LC oscillator for SKY130. Its resonator is a series-connected
 two-port transformer (two 0.53 nH windings at k = 0.9), tuned by a 4-bit switched MIM bank, and a
-complementary cross-coupled pair sustains it from a binary-weighted PMOS tail DAC. After enable, a
-4-bit successive-approximation search sets the tail code so that the differential peak amplitude
-meets a 0.5 V reference through a peak detector, and then raises done. A CML buffer drives the
-differential clock output.
+complementary cross-coupled pair sustains it from a PMOS tail DAC. After enable, a 4-bit
+successive-approximation search sets the tail code so that the differential peak amplitude meets
+twice the amplitude reference (1.0 V for amp_ref = 0.5 V) through a peak detector, adds half a tail
+step to centre the result, and then raises done. A CML buffer drives the differential clock output.
 
 ```
             iref    amp_ref                        cal_clk   en
@@ -14,10 +14,10 @@ differential clock output.
           | bias |    |         comp           |     sar_cal       |
           +------+    |   +-------------+ <--- | synchroniser, SAR |---> done
            |   |      |   | comparator  |      +-------------------+
-           |   |   +---------------+    |              | code[3:0]
+           |   |   +---------------+    |              | code[3:0], half step
            |   |   | peak_detector |----+              v
            |   |   +---------------+           +------------+
-           |   |         ^                     |  tail_dac  | <-- band[3:0]
+           |   |         ^                     |  tail_dac  |
            |   +---------|-------------------->+------------+
            |             |                           | tail
            |      tankp  |  tankn              +------------+
@@ -32,27 +32,43 @@ differential clock output.
                   +------------+
 ```
 
+The pair, the tail DAC and the bank (the drawn core) are laid out in Magic by layout/draw_core.tcl,
+and every whole-circuit bench simulates their extracted netlists. The resonator stays a lumped model
+outside the drawn core, and the other blocks are simulated from their schematics.
+
+## Operation
+
+- While en is low, the search holds tail code 1000 (8, the middle of the 4-bit range) and done is
+  low. The DAC's gates for the base current and code 1000 already sit on its bias line, and one
+  switch at its output cuts the current.
+- When en rises the oscillator starts at code 1000 and mid band current. Two flops synchronise en
+  to cal_clk, then each bit takes two clocks: the trial code is applied on one rising edge and the
+  comparator's decision, taken at least 30 ns later, is read two edges after it.
+- A bit is kept while the detected swing is below the reference. The final code comes with half a
+  tail step, so the calibrated amplitude lies within half a step of 1.0 V.
+- done rises one clock after the final code and half step are applied, when the swing has settled:
+  220 ns after en when en rises just after a clock edge. After done the code stays fixed until en
+  falls. A new band code needs a new enable.
+- The band code scales the DAC's unit current with the tank's loss (twice the unit at band 15 as
+  at band 0), so each band keeps the same relative range of tail codes.
+
 ## Results
 
-Every figure below is from the schematic, with the resonator as its lumped model, in the sign-off run
-`signoff run signoff/feltank.toml` of 2026-12-23 (sign-off run 1). Amplitude and done time are the
-worst of the nominal run and four mismatch samples at each corner.
+Every figure below is from sign-off run 3 (`signoff run signoff/feltank.toml` in `.ci/run` on a clean
+clone, 2026-12-23), with the drawn core extracted and the resonator as its lumped model. Amplitude
+and done time are the worst of the nominal run and four mismatch samples at each corner. Margin is
+the distance to the limit as a share of it.
 
-| figure | limit | worst | at |
-|---|---|---|---|
-| frequency at band code 15 | at most 2.25 GHz | 2.2149 GHz | ff_cold |
-| frequency at band code 0 | at least 2.55 GHz | 2.6793 GHz | ss_hot |
-| start-up to 90%, mid band, tail code 1000 | at most 30 ns | 27.6 ns | ss_cold |
-| calibrated amplitude, typical | 0.85 to 1.15 V | 0.940 V | tt |
-| calibrated amplitude, every corner with mismatch | 0.85 to 1.15 V | 0.880 V | ff_hot, sample 4 |
-| done after enable | at most 250 ns | 199.8 ns | ss_cold |
-| power after calibration | at most 16 mW | 9.05 mW | tt |
-| supply pushing, mid band | at most 40 MHz/V | 13.3 MHz/V | ss_hot |
-| phase noise at 1 MHz (model) | at most -110 dBc/Hz | not built yet | |
+RESULTS_TABLE
 
-At typical the search ends at tail code 3, with the tank at 2.353 GHz and 0.528 V differential peak
-at the buffer output (sign-off run 1). The rows that are not met yet, and the parts not built yet,
-are listed in signoff/pending.
+At typical and mid band the search ends on tail code CODE_TT with the half step, with the tank at
+FREQ_TT GHz. Rows that are not met yet, and parts not built yet, are listed in signoff/pending; CI
+prints that list.
+
+The drawn blocks have configurations of their own (kind analog), which require DRC and LVS and hold
+one row on the block alone:
+
+ANALOG_TABLE
 
 ## Pins
 
@@ -60,30 +76,56 @@ are listed in signoff/pending.
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
 | iref | input | 100 uA reference current, sunk by the IP |
-| amp_ref | input | 0.5 V amplitude reference |
+| amp_ref | input | amplitude reference, 0.5 V; the calibrated differential peak is 2 x amp_ref |
 | cal_clk | input | 50 MHz calibration clock |
-| en | input | enable, active high; low resets the search to code 1000 |
-| band[3:0] | input | band code, 0 is the highest frequency |
-| outp, outn | output | buffered differential clock |
+| en | input | enable, active high; low resets the search to code 1000 and stops the oscillator |
+| band[3:0] | input | band code, 0 is the highest frequency; static while enabled |
+| outp, outn | output | buffered differential clock, CML |
 | code[3:0] | output | tail code chosen by the search |
-| done | output | high once the search has ended |
+| done | output | high once the final code has been applied and has settled |
+
+## Corners
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.7 V | 0 C | high |
+| ss_hot | slow | 1.7 V | 100 C | high |
+| ff_cold | fast | 1.9 V | 0 C | low |
+| ff_hot | fast | 1.9 V | 100 C | low |
+
+Mid band is band code 8. Each whole-circuit bench feeds en, the band bits and the clock through a
+source resistance with real edges, and starts the tank with a 2.5 fC charge kick as en rises (about
+1 mV differential, printed by the start-up bench as kick_mv).
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice,
-Verilator and the SKY130 kit under PDK_ROOT. Only a run that ends SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine (only a run that ends
+SIGNOFF PASS is signed off), Python 3 with numpy and pytest, make, a C++ compiler, ngspice with its
+Verilator cosimulation (vlnggen), Verilator, Magic, Netgen, KLayout with its Python module
+($PYTHON_EXE), and the SKY130 kit under PDK_ROOT.
 
-The main job builds the cosimulation library and calibrates the whole circuit at typical, printing
-amplitude, final code, done time, frequency and power:
+`make` builds the SAR's cosimulation library, draws the core (build/layout/) and extracts it
+(build/merged/, Magic's extraction with its parallel fingers merged).
+
+The main job calibrates the whole circuit once at typical and mid band, printing amplitude, final
+code, done time, frequency, power and the detector's threshold in the running circuit. It takes
+about 1.5 minutes on one thread:
 
     make calibrate
 
-The tests of the measurement code, the known-answer test among them:
+The tests of the measurement and merge scripts, the known-answer test among them:
 
     make test
 
-CI (.ci/run) installs what it uses, runs `make test`, runs `signoff run` on each configuration in
-signoff/ and prints signoff/pending.
+The crossings of the specification's ranges (each block's shortest bench at slow and cold, fast and
+hot at low supply, and passives against transistors, and the calibration at the band ends), outside
+CI, recorded in doc/crossings.rst:
+
+    make crossings
+
+CI (.ci/run) installs what it uses, runs `make` and `make test`, runs `signoff run` on each
+configuration in signoff/ and prints signoff/pending.
 
 ## Layout of the project
 
@@ -91,8 +133,10 @@ signoff/ and prints signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the core, the analog top and the top level |
 | rtl/ | the SAR search and its d_cosim wrapper |
+| layout/ | the Magic script that draws the pair, the tail DAC and the bank |
 | benches/ | ngspice decks and their post scripts |
-| scripts/ | measurement code used by the post scripts |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | tests of the measurement code, their decks and the planted faults |
-| doc/ | design review and design notes |
+| scripts/ | measurement code, the extraction merge and the layout picture |
+| signoff/ | the locked limits, the configurations and the pending list |
+| configs/ | configurations for runs outside CI (the main job, the crossings) |
+| tests/ | tests of the scripts, their decks and the planted faults |
+| doc/ | design review, design notes, crossings and the layout picture |
