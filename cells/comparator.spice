@@ -6,22 +6,23 @@ xclkp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL
-xtail tail clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.1 V drop at the pair's peak current
+xtail tail clkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mV resolved within 2.9 ns at 0.55 V at ss_cold with the 20/1 pair
 
 * INPUT PAIR
 * Polarity: comp = 1 when rep is above det, which is the tank swing above the reference.
-xinr drainr rep tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt conducts at 0.55 V at ss_cold, W*L = 4 um2 for offset
-xind draind det tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinr drainr rep tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 ; 20 um2 for 1.5 mV offset sigma at tt (3.9 mV at 8/0.5); nfet_01v8 missed 8 ns at 0.55 V at ss_cold
+xind draind det tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.80 as=5.80 pd=40.58 ps=40.58
 
 * KICKBACK CANCELLATION
 * Each input also drives a dummy whose channel vanishes as the input device's channel forms, so the gate charge drawn at the start of evaluation is returned from the same input.
-xdummyr clkb rep clkb vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=0.5 ad=1.54 as=1.54 pd=11.18 ps=11.18 ; two thirds of the input device: full channel against a saturated one
-xdummyd clkb det clkb vss sky130_fd_pr__nfet_01v8_lvt w=5.3 l=0.5 ad=1.54 as=1.54 pd=11.18 ps=11.18
+* The dummy's charge lands before the pair's channel forms, so a dummy's threshold error reaches the offset at 0.4 of its size and the input device's at 0.6.
+xdummyr clkb rep clkb vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=1 ad=3.86 as=3.86 pd=27.18 ps=27.18 ; two thirds of the input device: full channel against a saturated one; moves det - rep before a decision by under 0.4 mV
+xdummyd clkb det clkb vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=1 ad=3.86 as=3.86 pd=27.18 ps=27.18
 
 * REGENERATION
-xlnr outr outd drainr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, so the pair's drain capacitance dominates
-xlnd outd outr draind vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpr outr outd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnr outr outd drainr vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.5 mV of the offset at the input; 2.7 mV at 1/0.15, where the kit scales its mismatch up
+xlnd outd outr draind vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlpr outr outd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.3 mV of the offset at the input
 xlpd outd outr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PRECHARGE

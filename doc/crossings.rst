@@ -8,8 +8,8 @@ on commit 1a5aa2b, 2026-12-23, and it ended SIGNOFF PASS with every row met. One
 at band code 15 at the fast, hot, low-supply crossing, was run by hand with
 `signoff sim configs/crossings.toml calibrate --corner ff_1v7_100c --at band_code=15`.
 
-The comparator was changed after this run (a larger input pair, for offset), so the comparator rows
-below are those of the earlier cell.
+The comparator was changed after this run (input pair from 8/0.5 to 20/1 and latch NMOS from 1/0.15
+to 3/0.5, for offset), so the comparator rows below are those of the earlier cell.
 
 Corners
 -------

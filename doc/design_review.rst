@@ -107,3 +107,154 @@ Findings
      - medium
      - A configuration of kind analog for the core once it is drawn.
      - not built yet, listed as pending (core_analog_configuration).
+
+Review of the first circuit
+---------------------------
+
+The first circuit (schematic core, lumped resonator) was read as a designer would, netlists and
+benches in full, with its waveforms taken from single runs at the failing corners. Its findings
+R10 to R16 are below. Sign-off run 3 is `signoff run signoff/feltank.toml` in `.ci/run` on a clean
+clone, 2026-12-23, with the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R10
+     - Bank off nodes reached 2.14 V (ff_cold, band 0, first trial) and 2.09 V (ss_cold, mid
+       band), above 1.95 V for up to 76 ns, because their only DC path was a PMOS pull-up of
+       hundreds of kohm to a fixed divider, so they followed the tank's common-mode step at
+       enable. bank_stress read bit 0 only, after done.
+     - high
+     - The divider and pull-ups went. A long NMOS across each MIM, cut when its unit is on, holds
+       an off node at the tank's DC level, so a common-mode step moves the node by the MIM's share
+       at once and by the rest over a few hundred ns, and the node never rises above the tank's own
+       peak.
+     - rows bank_stress (every corner) and bank_stress_band_0 (ff_cold), now the highest of all
+       eight switch nodes from enable to the end of the run. Sign-off run 3: R10_FIG.
+   * - R11
+     - The detector read how far each node dips, not the differential peak. On the lopsided
+       running swing (ff_hot band 0: dip 0.498 V, rise 0.421 V) the search tripped near 0.92 V,
+       7.6% low, while the sinusoid bench gave 1.8%.
+     - high
+     - Two-sided detector: NMOS followers for the tops beside the PMOS followers for the dips,
+       each half with its replica, summed by poly resistors into det and rep. Reviewed before it
+       was built (findings P3, P4 and P6 below).
+     - row detector_running at every corner, the differential peak at which det - rep crosses
+       zero over the search's trials, against 1.0 V; row detector_threshold_lopsided on a swing
+       that dips 0.08 V further than it rises. Sign-off run 3: R11_FIG.
+   * - R12
+     - At ss_hot band 15 every trial kept its bit and the search ended on code 15 at 0.911 V, with
+       VSD - VDSAT of 0.11 V.
+     - medium
+     - Band steering became proportional: the band code scales the DAC's reference (480 uA plus
+       32 uA a band step), so every band gets the same 2.1x range of tail codes. Gate-switched
+       unit segments and one enable switch at the output give the mirrors their headroom.
+     - rows dac_range_band_15 (final code at most 14) and dac_headroom_band_15 (VSD - VDSAT at
+       least 0.1 V) at ss_hot band 15. Sign-off run 3: R12_FIG.
+   * - R13
+     - Every calibrated amplitude lay between 0.880 and 1.003 V, because the search ends on the
+       largest code below 1.0 V.
+     - medium
+     - A half-step segment is added with the final code, so the result lies within half a step of
+       1.0 V.
+     - rows amplitude (every corner, 4 samples), amplitude_band_15 (ss_hot) and amplitude_band_0
+       (ff_cold) with mismatch. Sign-off run 3: R13_FIG.
+   * - R14
+     - The clock output delivered 0.48 V at ff_hot, where the next stage needs 0.57 V for 99%
+       steering.
+     - medium
+     - Buffer tail raised from 12 to 17 times the bias (about 0.4 mA more).
+     - row output_swing_next_stage (at least 0.6 V, every corner) beside the locked output_swing,
+       and row buffer_next_stage_steering on the buffer bench. Sign-off run 3: R14_FIG.
+   * - R15
+     - The .ic pinned the disabled tank at 0 V while its operating point is 0.15 to 0.32 V, so the
+       start was an 11 mV ring, not 1 mV; en and band came from ideal sources.
+     - medium
+     - The start-up, band and calibrate benches start from the real disabled operating point with
+       a 2.5 fC charge kick as en rises (about 1 mV, printed as kick_mv), and feed en and the band
+       bits through 1 kohm with real edges.
+     - row startup at ss_cold and ss_hot. Sign-off run 3: R15_FIG.
+   * - R16
+     - done rose on the edge that applied the final code.
+     - low
+     - done rises one clock later, about 220 ns after en.
+     - row done_time (every corner, 4 samples); the sar bench checks that done follows the half
+       step by one clock (half_to_done_ns). Sign-off run 3: R16_FIG.
+
+Also from that reading: pbias jumped from 0.26 to 0.76 V at enable at ss_cold and left the DAC in
+triode for about 20 ns. pbias now comes from 100 uA into 2.7 kohm with 1.8 pF, and peaks at 0.60 V,
+with the DAC back in saturation 13 ns after enable (a start-up probe deck at ss_cold, run once).
+The sizing comments that the simulations contradicted were corrected (bank unit Q, the off-node
+path, the gate coupling, the band aim), and a band code outside 0 to 15 now stops the calibrate
+bench with an error (checked on a copy of a run's data with the band read back as 16).
+
+Review of the changed blocks
+----------------------------
+
+The changed plan for the detector, the centring, the DAC and the bank's off nodes was given to one
+reviewer with only the specification and that plan. The reviewer worked the cases by hand and with
+small device decks on the kit's models, and reported six faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - Gate charge of a segment switched on lands on the DAC's bias line. With the reference off
+       while disabled, start-up fails above about 1 pF of decoupling; with it on, a trial at ss_cold
+       read 6 to 8% low with 30 to 100 pF.
+     - high
+     - The reference runs while disabled, the line keeps 0.8 pF, the base and code 1000 gates sit
+       on it while disabled and one switch cuts the current, and the reference is four times a
+       segment's density (480 uA). Building it showed the slow part was bit 3's nfet pass device
+       near 0.8 V, now low-threshold.
+     - tail_dac configuration, row settling (step from code 7 to 8 within 1% in 15 ns); row
+       startup. Sign-off run 3: P1_FIG.
+   * - P2
+     - With pbias fixed, the pair's VSG is 0.17 V higher at ss_cold, so the DAC keeps only 0.05 to
+       0.09 V over VDSAT at ss_cold band 15 (by hand).
+     - medium
+     - None needed: ss_cold has the higher tank Q, and in simulation band 15 there needs about
+       code 5, with 0.2 V over VDSAT.
+     - trialN_dac_margin_v and final_dac_margin_v of the calibrate bench at every corner.
+   * - P3
+     - ref1 from a long-channel PMOS at 10 uA would sit at 1.72 V on a 1.7 V supply, and with an
+       8/0.15 device det and rep fall to 0.47 V at ff_hot, below the comparator's verified range.
+     - medium
+     - ref0 and ref1 from 80/0.5 followers, which keep 0.2 V of headroom at ss_cold; det and rep
+       stay at or above 0.58 V.
+     - detector bench at every corner (det and rep levels); comparator bench at 0.55 and 1.0 V.
+   * - P4
+     - The summing resistors carry 1 to 2 uA from one half to the other, 11 to 20% of a 10 uA hold
+       current, moving the trip by -1.7 to -2.5%; mismatch gives a sigma near 1.4%, so a 3% row
+       with samples would fail by chance.
+     - medium
+     - A resistor between the two replicas makes each replica lose the same share of its current
+       as its followers. The running-circuit row is held on nominal runs, and the spread has a
+       mismatch bench of its own.
+     - rows detector_running, detector_threshold, detector_threshold_lopsided; row
+       detector_mismatch (sigma of the trip at most 1%, 30 samples at tt). Sign-off run 3: P4_FIG.
+   * - P5
+     - Counted from the synchroniser, done would come at 240 ns, not 220 ns.
+     - medium
+     - None needed: code 1000 is the first trial from enable, so its settling cycle overlaps the
+       synchroniser, and the simulation gives 219.7 ns.
+     - row done_time; the sar bench (done_ns).
+   * - P6
+     - The plan's residual for the lopsided swing was off by a factor of 2: (1 - g)/(1 + g) x
+       (dip - rise), 0.86% at ff_hot band 0.
+     - low
+     - Corrected. The two halves measured within 9% of the same gain, so no weighting was added.
+     - row detector_threshold_lopsided.
+
