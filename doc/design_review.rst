@@ -6,7 +6,9 @@ the locked limits. They worked concrete cases by hand, and nothing was simulated
 second reading of the plan, also by hand, added cases C1 to C4. Each finding below names the run
 that covers it. Sign-off run 1 is `signoff run signoff/feltank.toml` of 2026-12-23, on the schematic
 with the lumped resonator. Where the last column says "not built yet", nothing has been simulated
-for that finding.
+for that finding. The rows R1 to C4 give the figures of sign-off run 1; the findings R10 to R16 and
+P1 to P6 below changed several of those blocks, and the README gives the current figures (sign-off
+run 3).
 
 Findings
 --------
@@ -136,7 +138,7 @@ clone, 2026-12-23, with the drawn core extracted.
        at once and by the rest over a few hundred ns, and the node never rises above the tank's own
        peak.
      - rows bank_stress (every corner) and bank_stress_band_0 (ff_cold), now the highest of all
-       eight switch nodes from enable to the end of the run. Sign-off run 3: R10_FIG.
+       eight switch nodes from enable to the end of the run. Sign-off run 3: 1.080 V at worst (ff_cold, mid band) and 1.035 V at ff_cold band 0.
    * - R11
      - The detector read how far each node dips, not the differential peak. On the lopsided
        running swing (ff_hot band 0: dip 0.498 V, rise 0.421 V) the search tripped near 0.92 V,
@@ -147,7 +149,7 @@ clone, 2026-12-23, with the drawn core extracted.
        was built (findings P3, P4 and P6 below).
      - row detector_running at every corner, the differential peak at which det - rep crosses
        zero over the search's trials, against 1.0 V; row detector_threshold_lopsided on a swing
-       that dips 0.08 V further than it rises. Sign-off run 3: R11_FIG.
+       that dips 0.08 V further than it rises. Sign-off run 3: 1.97% at worst in the running circuit (ss_hot), 2.39% on the lopsided bench (ff_cold).
    * - R12
      - At ss_hot band 15 every trial kept its bit and the search ended on code 15 at 0.911 V, with
        VSD - VDSAT of 0.11 V.
@@ -156,7 +158,7 @@ clone, 2026-12-23, with the drawn core extracted.
        32 uA a band step), so every band gets the same 2.1x range of tail codes. Gate-switched
        unit segments and one enable switch at the output give the mirrors their headroom.
      - rows dac_range_band_15 (final code at most 14) and dac_headroom_band_15 (VSD - VDSAT at
-       least 0.1 V) at ss_hot band 15. Sign-off run 3: R12_FIG.
+       least 0.1 V) at ss_hot band 15. Sign-off run 3: code 13 with 0.171 V over VDSAT. At the fast, hot, 1.7 V crossing band 15 ends on code 15 (doc/crossings.rst), listed in signoff/pending.
    * - R13
      - Every calibrated amplitude lay between 0.880 and 1.003 V, because the search ends on the
        largest code below 1.0 V.
@@ -164,14 +166,14 @@ clone, 2026-12-23, with the drawn core extracted.
      - A half-step segment is added with the final code, so the result lies within half a step of
        1.0 V.
      - rows amplitude (every corner, 4 samples), amplitude_band_15 (ss_hot) and amplitude_band_0
-       (ff_cold) with mismatch. Sign-off run 3: R13_FIG.
+       (ff_cold) with mismatch. Sign-off run 3: every calibrated amplitude, nominal and with mismatch, lies between 0.963 and 1.033 V.
    * - R14
      - The clock output delivered 0.48 V at ff_hot, where the next stage needs 0.57 V for 99%
        steering.
      - medium
      - Buffer tail raised from 12 to 17 times the bias (about 0.4 mA more).
      - row output_swing_next_stage (at least 0.6 V, every corner) beside the locked output_swing,
-       and row buffer_next_stage_steering on the buffer bench. Sign-off run 3: R14_FIG.
+       and row buffer_next_stage_steering on the buffer bench. Sign-off run 3: 0.676 V at worst (ff_cold); 99.89% steered at worst (ff_hot).
    * - R15
      - The .ic pinned the disabled tank at 0 V while its operating point is 0.15 to 0.32 V, so the
        start was an 11 mV ring, not 1 mV; en and band came from ideal sources.
@@ -179,13 +181,13 @@ clone, 2026-12-23, with the drawn core extracted.
      - The start-up, band and calibrate benches start from the real disabled operating point with
        a 2.5 fC charge kick as en rises (about 1 mV, printed as kick_mv), and feed en and the band
        bits through 1 kohm with real edges.
-     - row startup at ss_cold and ss_hot. Sign-off run 3: R15_FIG.
+     - row startup at ss_cold and ss_hot. Sign-off run 3: 13.7 ns at ss_cold and 11.6 ns at ss_hot, from a kick of 1.05 mV.
    * - R16
      - done rose on the edge that applied the final code.
      - low
      - done rises one clock later, about 220 ns after en.
      - row done_time (every corner, 4 samples); the sar bench checks that done follows the half
-       step by one clock (half_to_done_ns). Sign-off run 3: R16_FIG.
+       step by one clock (half_to_done_ns). Sign-off run 3: 219.8 ns at worst.
 
 Also from that reading: pbias jumped from 0.26 to 0.76 V at enable at ss_cold and left the DAC in
 triode for about 20 ns. pbias now comes from 100 uA into 2.7 kohm with 1.8 pF, and peaks at 0.60 V,
@@ -220,7 +222,7 @@ small device decks on the kit's models, and reported six faults.
        segment's density (480 uA). Building it showed the slow part was bit 3's nfet pass device
        near 0.8 V, now low-threshold.
      - tail_dac configuration, row settling (step from code 7 to 8 within 1% in 15 ns); row
-       startup. Sign-off run 3: P1_FIG.
+       startup. Sign-off run 3: 14.45 ns at ss_hot; start-up as in R15.
    * - P2
      - With pbias fixed, the pair's VSG is 0.17 V higher at ss_cold, so the DAC keeps only 0.05 to
        0.09 V over VDSAT at ss_cold band 15 (by hand).
@@ -244,7 +246,7 @@ small device decks on the kit's models, and reported six faults.
        as its followers. The running-circuit row is held on nominal runs, and the spread has a
        mismatch bench of its own.
      - rows detector_running, detector_threshold, detector_threshold_lopsided; row
-       detector_mismatch (sigma of the trip at most 1%, 30 samples at tt). Sign-off run 3: P4_FIG.
+       detector_mismatch (sigma of the trip at most 1%, 30 samples at tt). Sign-off run 3: 1.97%, 1.60% and 2.39% at worst; detector_mismatch 1.345% against 1%, listed in signoff/pending.
    * - P5
      - Counted from the synchroniser, done would come at 240 ns, not 220 ns.
      - medium

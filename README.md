@@ -59,16 +59,66 @@ clone, 2026-12-23), with the drawn core extracted and the resonator as its lumpe
 and done time are the worst of the nominal run and four mismatch samples at each corner. Margin is
 the distance to the limit as a share of it.
 
-RESULTS_TABLE
+| row | limit | worst | at | margin | status |
+|---|---|---|---|---|---|
+| coverage_low, frequency at band code 15 | at most 2.25 GHz | 2.1815 GHz | ff_hot | 3% | met |
+| coverage_high, frequency at band code 0 | at least 2.55 GHz | 2.6309 GHz | ss_hot | 3% | met |
+| coverage_low_stretch | at most 2.2 GHz | 2.1815 GHz | ff_hot | 0.8% | met (stretch) |
+| coverage_high_stretch | at least 2.6 GHz | 2.6309 GHz | ss_hot | 1.2% | met (stretch) |
+| startup, 90% after enable, mid band, code 1000 | at most 30 ns | 13.7 ns | ss_cold | 54% | met |
+| function_typical, calibrated amplitude | 0.85 to 1.15 V | 1.0171 V | tt | 12% | met |
+| function_corners, nominal devices | 0.85 to 1.15 V | 0.9832 to 1.0195 V | ff_hot, ff_cold | 11% | met |
+| amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9628 V | ss_hot sample 2 | 13% | met |
+| done_time, with mismatch | at most 250 ns | 219.8 ns | ss_cold sample 2 | 12% | met |
+| power after calibration | at most 16 mW | 11.67 mW | tt | 27% | met |
+| output_swing, clock output | at least 0.44 V | 0.676 V | ff_cold | 54% | met |
+| pushing, mid band | at most 40 MHz/V | 13.0 MHz/V | ff_cold | 67% | met |
+| phase_noise, phase_noise_typical_stretch, model_agreement | | | | | open: the model is not built yet |
+| logic_bench, logic_reset and the five flow rows | | | | | open: not built yet |
+| function_band_15 (own) | 0.85 to 1.15 V | 0.9847 V | ss_hot, band 15 | 14% | met |
+| function_band_0 (own) | 0.85 to 1.15 V | 1.0225 V | ff_cold, band 0 | 11% | met |
+| amplitude_band_15 (own), with mismatch | 0.85 to 1.15 V | 0.9645 V | ss_hot, band 15, sample 3 | 13% | met |
+| amplitude_band_0 (own), with mismatch | 0.85 to 1.15 V | 1.0334 V | ff_cold, band 0, sample 1 | 10% | met |
+| output_swing_next_stage (own) | at least 0.6 V | 0.676 V | ff_cold | 13% | met |
+| buffer_next_stage_steering (own) | at least 99% | 99.89% | ff_hot | 0.9% | met |
+| bank_stress (own), every switch node from enable | at most 1.95 V | 1.080 V | ff_cold | 45% | met |
+| bank_stress_band_0 (own) | at most 1.95 V | 1.035 V | ff_cold, band 0 | 47% | met |
+| dac_range_band_15 (own), final tail code | at most 14 | 13 | ss_hot, band 15 | one code | met |
+| dac_headroom_band_15 (own), VSD - VDSAT | at least 0.1 V | 0.171 V | ss_hot, band 15 | 71% | met |
+| detector_running (own), in the whole circuit | at most 3% | 1.97% | ss_hot | 34% | met |
+| detector_threshold (own), sinusoids | at most 3% | 1.60% | ss_hot | 47% | met |
+| detector_threshold_lopsided (own) | at most 3% | 2.39% | ff_cold | 20% | met |
+| detector_mismatch (own), trip sigma, 30 samples | at most 1% | 1.345% | tt | -34% | missed, pending |
+| comparator_low_common_mode (own), 2 mV at 0.55 V | at most 8 ns | 2.88 ns | ss_cold | 64% | met |
+| comparator_high_common_mode (own), 2 mV at 1.0 V | at most 8 ns | 1.26 ns | ss_cold | 84% | met |
+| comparator_decisions (own) | none | 0 | every corner | | met |
+| sar_search (own) | none | 0 | every corner | | met |
 
-At typical and mid band the search ends on tail code CODE_TT with the half step, with the tank at
-FREQ_TT GHz. Rows that are not met yet, and parts not built yet, are listed in signoff/pending; CI
+Every figure of the calibrate, band, start-up and pushing benches comes from the extracted core with
+the other blocks as schematics; the detector, comparator, sar and buffer benches simulate those
+blocks' schematics alone. signoff reports the rows as met on the schematic, since part of every run
+is schematic. The planted fault (the transformer's secondary entered from its far end) stops the
+tank and fails function_typical.
+
+At typical and mid band the search ends on tail code 5 with the half step, with the tank at
+2.312 GHz. Rows that are not met yet, and parts not built yet, are listed in signoff/pending; CI
 prints that list.
 
 The drawn blocks have configurations of their own (kind analog), which require DRC and LVS and hold
 one row on the block alone:
 
-ANALOG_TABLE
+| block | row | limit | worst | at | status |
+|---|---|---|---|---|---|
+| pair | negative differential conductance at 2.9 mA | at least 8.3 mS | 10.57 mS | ss_hot | met |
+| cap_bank | unit Q at 2.55 GHz | at least 17 | 19.0 | ss_hot | met |
+| cap_bank | step from code 0 to 1 | 62 to 103 fF | 68.8 fF | ff_cold | met |
+| cap_bank | capacitance from code 0 to 15 | at least 1300 fF | 1107.5 fF | ff_cold | missed (stretch, gates nothing) |
+| tail_dac | worst code step against one LSB | 0.5 to 1.5 | 0.996 | ss_hot | met |
+| tail_dac | settling of the step from code 7 to 8 to 1% | at most 15 ns | 14.45 ns | ss_hot | met |
+
+All three pass DRC (KLayout's deck and Magic's full rules) and LVS. The pair's configuration also
+carries the layout fault (drain stripes counted one unit off, so the cross-coupling is lost), which
+its row catches.
 
 ## Pins
 
