@@ -138,3 +138,33 @@ The sar bench's new half-step net was first called half, which is also the name 
 control section (half the supply). v(half) then found nothing and the run gave no figure. The net is
 now halfstep.
 
+Detector references switched with en
+------------------------------------
+
+The two-sided detector's ref0 and ref1 followers were first switched off with en like the rest of
+the detector. ref0 must charge the top followers' coupling capacitors from 10 uA, and it had not
+settled 85 ns after enable, when the first decision is read. ref0 and ref1 now stay on while
+disabled (36 to 50 uA), and en gates only the hold and replica branches.
+
+Summing resistors shifted the detector's trip
+---------------------------------------------
+
+det and rep are midpoints of resistors between the bottom and top halves, so a current flows from
+one half to the other. Against 10 uA hold currents it moved the threshold by -0.4% (ff_hot) to -3.3%
+(tt). A 30 kohm resistor between the two replica outputs makes each replica lose the same share of
+its current as its followers, and the threshold stays within 1.6% of 1.0 V on sinusoids at every
+corner.
+
+Detector and comparator spread over budget
+------------------------------------------
+
+Over 30 mismatch samples at tt the differential peak at which the comparator first reads the swing
+as high spread with a sigma of 1.58%, against the 1% that the calibration budget gives the detector
+and comparator together. The comparator's offset (3.67 mV sigma) came mostly from its 8/0.5 input
+pair and its 1/0.15 latch NMOS, which the kit's mismatch model scales up at that size. A 20/1 pair
+and 3/0.5 latch NMOS bring it to 1.47 mV and the total to 1.35%; an nfet_01v8 pair would match
+better but missed 8 ns at 0.55 V at ss_cold. The rest is the detector's own 1.29%, mostly its
+replicas. Four-times-wider replicas gave 0.79% in a scratch trial, at the cost of 150 uA and a
+lopsided threshold of 2.82% at ff_cold, and are not in the design yet. The row stays listed in
+signoff/pending.
+

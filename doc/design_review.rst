@@ -108,7 +108,9 @@ Findings
      - The drawn core is judged only in a configuration that checks no layout.
      - medium
      - A configuration of kind analog for the core once it is drawn.
-     - not built yet, listed as pending (core_analog_configuration).
+     - signoff/pair.toml, signoff/tail_dac.toml and signoff/cap_bank.toml, each of kind analog with
+       DRC, LVS and one row on the block; every feltank bench simulates the extracted core. Sign-off
+       run 3: all three pass.
 
 Review of the first circuit
 ---------------------------
