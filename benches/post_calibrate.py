@@ -40,15 +40,15 @@ state = 2 * code + (w["half_step"] > half)
 final_code = int(code[np.searchsorted(t, stop)])
 
 # A tank that has stopped has no whole cycles, so its amplitude is read as half the
-# peak-to-peak of the window.
-# Under 50 mV is taken as a stopped tank, whose zero crossings are only numerical noise.
+# peak-to-peak of the window. Under 50 mV is also taken as stopped, since the zero
+# crossings are then only numerical noise.
+stopped = None
 try:
     amp = amplitude(t, w["vd"], start, stop)
-    running = amp >= 0.05
-    stopped = MeasureError(f"amplitude {amp:.4f} V is under 0.05 V")
+    if amp < 0.05:
+        stopped = MeasureError(f"amplitude {amp:.4f} V is under 0.05 V")
 except MeasureError as error:
     amp = half_span(t, w["vd"], start, stop)
-    running = False
     stopped = error
 print(f"amp_v = {amp:.4f}")
 print(f"power_mw = {average(t, w['power'], start, stop) * 1e3:.3f}")
@@ -123,7 +123,7 @@ def running_figures():
 
 
 try:
-    if not running:
+    if stopped is not None:
         raise stopped
     running_figures()
 except MeasureError as error:

@@ -3,10 +3,10 @@
 
 * REFERENCE
 * eight half units carry the bias block's 480 uA (plus 32 uA a band step), so a half unit
-* carries an eighth of it: 60 uA at band 0 and 120 uA at band 15. The reference runs at
-* four times a segment's density-matched minimum because its gm alone pulls the bias line
-* back after a segment's gate charge lands on it: with two units (120 uA) the step from
-* code 7 to 8 took 22 ns at tt and 42 ns at ss_hot to settle within 1%.
+* carries an eighth of it: 60 uA at band 0 and 120 uA at band 15. The reference was made
+* four times stronger than two units to pull the bias line back after a gate charge lands
+* on it, but with standard nfet passes the step from code 7 to 8 still took 37 ns at
+* ss_hot and the line moved only 7 mV; the passes below set the settling.
 xmref bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=0.25 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
 * 0.8 pF against vdd: a larger decoupling capacitor holds the gate charge of a switched
 * segment on the line for longer and slows each trial's settling

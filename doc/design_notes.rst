@@ -104,7 +104,9 @@ base and code 1000 already sit on the bias line, and start-up is back to 18 ns a
 search, the step from code 7 to 8 then took 22 ns at tt and 42 ns at ss_hot to settle within 1%. The
 bias line was not the slow part: bit 3's gate reached the bias line through an nfet pass device with
 under 0.1 V of overdrive (its source near 0.8 V, with body effect). Low-threshold pass devices and a
-reference four times as strong bring the settling to 14.5 ns at ss_hot.
+reference four times as strong bring the settling to 14.5 ns at ss_hot. The stronger reference
+alone had left it at 37 ns, so it is the pass devices that count; the reference was kept at 480 uA
+since every run since used it.
 
 The DAC's mirrors lose current at low VSD
 -----------------------------------------
