@@ -5,8 +5,9 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/sar_cal_cosim.so
 COSIM_RTL := rtl/sar_cal_cosim.sv rtl/sar_cal.sv
 
-# --x-initial-edge fires the falling edge of en at time zero, as Icarus and a
-# real reset flop do, so the SAR shows code 1000 before en has ever risen.
+# --x-initial-edge fires the falling edge of en at time zero, so the SAR shows
+# code 1000 before en has ever risen. Icarus does not fire it, and its reset
+# test starts with unknown outputs until the first clock under en low.
 # vlnggen names its library after a .v source only, so an all-SystemVerilog
 # build comes out as .so and is renamed here.
 cosim: $(COSIM_LIB)
@@ -67,3 +68,44 @@ crossings: cosim extracted
 	signoff run configs/crossings.toml --out build/crossings
 
 .PHONY: crossings
+
+# MODEL RECORDS
+# The model bench at every corner, the tail DAC's and the detector's mismatch samples, then
+# all 16 band codes and 1000 mismatch draws from the model. About 15 minutes on 8 cores.
+RECORDS_DIR := build/model_records
+
+model-records: cosim extracted
+	signoff sim signoff/feltank.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out $(RECORDS_DIR)/model
+	signoff sim signoff/tail_dac.toml steps --corner tt --samples 30 -j 8 --out $(RECORDS_DIR)/dac
+	signoff sim signoff/feltank.toml detector_mismatch --corner tt --samples 30 -j 8 --out $(RECORDS_DIR)/detector
+	python3 model/records.py $(RECORDS_DIR)/model/spec/model $(RECORDS_DIR)/dac/spec/steps \
+		$(RECORDS_DIR)/detector/spec/detector_mismatch doc/model_records.rst
+
+# The logic bench's amplitude table comes from the model at ss_hot, band code 15, where the
+# swing stays under the headroom bound at every tail code, so every code can be a target.
+amplitude-table: cosim extracted
+	signoff sim signoff/feltank.toml model --corner ss_hot --out build/model_table
+	python3 model/table.py build/model_table/spec/model/ss_hot/model.json 15 benches/amplitude_table.mem
+
+# LOGIC
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=$(abspath build/logic) python3 benches/logic.py
+
+flow:
+	python3 flow/run.py build/flow
+
+.PHONY: model-records amplitude-table logic flow
+
+# DATASHEET PLOTS
+# From the model records run, plus the band ends and a start-up at ss_cold.
+PLOTS_DIR := build/plots
+RUN_NAME ?= made on commit $(shell git rev-parse --short HEAD), $(shell date +%F)
+
+plots: model-records
+	signoff sim signoff/feltank.toml band --corner ss_hot,tt,ff_cold -j 3 --out $(PLOTS_DIR)/band
+	signoff sim signoff/feltank.toml startup --corner ss_cold --out $(PLOTS_DIR)/startup
+	python3 scripts/plot_datasheet.py $(RECORDS_DIR)/model/spec/model $(PLOTS_DIR)/band/spec/band \
+		$(PLOTS_DIR)/startup/spec/startup/ss_cold "$(RUN_NAME)"
+
+.PHONY: plots

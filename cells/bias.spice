@@ -7,17 +7,18 @@ xmin iref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.90 as=4.35 pd=
 xcin iref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * TAIL DAC REFERENCE
-* 480 uA plus 32 uA a band step, so the DAC's unit follows the tank's loss from band 0 to
-* band 15 (twice the current at band 15) and every band gets the same relative range.
+* 480 uA plus 36 uA a band step, so the DAC's unit follows the tank's loss from band 0 to
+* band 15 (2.1 times the current at band 15). At 32 uA a step every band ended on the same
+* code at tt, but band 15 at ff, 1.7 V and 100 C ended on code 15; at 36 uA it ends on 13.
 * It runs while disabled too, so the DAC's bias line is settled at enable.
 xmdac dacbias iref vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
-xmband0 sband0 iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=2 ad=0.93 as=1.86 pd=6.98 ps=13.96
+xmband0 sband0 iref vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 nf=2 ad=1.04 as=2.09 pd=7.78 ps=15.56
 xsband0 dacbias band0 sband0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmband1 sband1 iref vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=4 ad=1.86 as=2.78 pd=13.96 ps=20.94
+xmband1 sband1 iref vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=4 ad=2.09 as=3.13 pd=15.56 ps=23.34
 xsband1 dacbias band1 sband1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmband2 sband2 iref vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=1 nf=8 ad=3.71 as=4.64 pd=27.92 ps=34.9
+xmband2 sband2 iref vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=1 nf=8 ad=4.18 as=5.22 pd=31.12 ps=38.9
 xsband2 dacbias band2 sband2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmband3 sband3 iref vss vss sky130_fd_pr__nfet_01v8 w=51.2 l=1 nf=16 ad=7.42 as=8.35 pd=55.84 ps=62.82
+xmband3 sband3 iref vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=1 nf=16 ad=8.35 as=9.40 pd=62.24 ps=70.02
 xsband3 dacbias band3 sband3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * OTHER SINKS

@@ -19,16 +19,18 @@ xdecouple amp_ref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, 2 ns with the
 xfollowp vss gatep holdb holdb sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; body at source
 xfollown vss gaten holdb holdb sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xholdb holdb vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 ; 27 fF, det - rep ripple under 1 mV
-xreplicab vss vss repb repb sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same device as a follower
+* A replica's threshold offset reaches det - rep at twice the weight of one follower's, so the
+* replicas are four times as wide as the followers. At 8/0.15 (bottom) and 4/0.15 (top) they
+* accounted for 0.57% and 0.76% of the detector's 1.29% trip sigma.
+xreplicab vss vss repb repb sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; follower length, four times the width
 xrepbhold repb vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * TOP FOLLOWERS
-* rept - holdt follows amp_ref - rise with a gain within 9% of the bottom half's at every corner,
-* so both halves are summed with equal weight.
-xfollowtp vdd gatetp holdt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the top half adds 10 fF on each tank node, 5 fF of it wire estimate
-xfollowtn vdd gatetn holdt vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rept - holdt follows amp_ref - rise, and both halves are summed with equal weight.
+xfollowtp vdd gatetp holdt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 rather than 4 wide for about 0.26% of trip sigma in place of 0.39%, at 2.7 fF more on each tank node
+xfollowtn vdd gatetn holdt vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xholdt holdt vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-xreplicat vdd ref1 rept vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same device as a follower
+xreplicat vdd ref1 rept vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; follower length, four times the width
 xrepthold rept vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * REFERENCES
@@ -40,14 +42,15 @@ xref1 vss amp_ref ref1 ref1 sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 p
 
 * SUM
 * det and rep are the midpoints of holdb and rept, and of repb and holdt.
-* xcross carries (k - 1) times the summing current between the replicas, where k = 3.6 is the
+* xcross carries about (k - 1) times the summing current between the replicas, where k = 15.2 is the
 * replica to hold current ratio, so that each replica loses the same share of its current as its
-* followers. Without it the summing current moves the threshold by -0.4% (ff_hot) to -3.3% (tt).
+* followers. The ss corners depend on it most. With 9 kohm in place of about 6 kohm the sinusoid and
+* lopsided thresholds spread over 4.1% across the corners rather than 2.8%.
 xsumholdb holdb det vss sky130_fd_pr__res_high_po w=0.35 l=40 ; 38 kohm, det - rep follows a falling swing at 24 mV/ns at ss_hot
 xsumrept rept det vss sky130_fd_pr__res_high_po w=0.35 l=40
 xsumrepb repb rep vss sky130_fd_pr__res_high_po w=0.35 l=40
 xsumholdt holdt rep vss sky130_fd_pr__res_high_po w=0.35 l=40
-xcross repb rept vss sky130_fd_pr__res_high_po w=0.35 l=31 ; 30 kohm
+xcross repb rept vss sky130_fd_pr__res_high_po w=0.35 l=5.47 ; 6.0 kohm
 xfilterd det vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 ; 30 fF; equal on both outputs, so kickback lands as common mode
 xfilterr rep vss sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
@@ -59,19 +62,21 @@ xsourcen nbias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd
 xsinkd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ENABLED CURRENTS
-* Replicas carry 3.6 times the hold current, which puts the threshold between 0.984 V (ss_hot) and
-* 1.016 V (ff_cold) on sinusoids.
-* The switches drop 14 mV (PMOS) and 7 mV (NMOS), the same within 1.2 mV for hold and replica.
+* Replicas carry 15.2 times the hold current, 3.8 times a follower's current density, which puts the
+* threshold between 0.992 V (ss_hot) and 1.014 V (ff_cold) on sinusoids and between 0.998 V and
+* 1.022 V on the lopsided swing. In the running circuit it sits 1.0% (ff_cold) to 1.7% (ss_hot)
+* lower, so the ratio is set below the 4.0 that centres this bench.
+* Replica switches are sized with their current, so that hold and replica switches drop alike.
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xswitchholdb switchholdb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsourceholdb holdb ibias switchholdb vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA
-xswitchrepb switchrepb enb vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.09 as=2.09 pd=14.98 ps=14.98
-xsourcerepb repb ibias switchrepb vdd sky130_fd_pr__pfet_01v8 w=57.6 l=1 ad=16.70 as=16.70 pd=115.78 ps=115.78 ; 36 uA
+xswitchrepb switchrepb enb vdd vdd sky130_fd_pr__pfet_01v8 w=30.4 l=0.15 ad=8.82 as=8.82 pd=61.38 ps=61.38
+xsourcerepb repb ibias switchrepb vdd sky130_fd_pr__pfet_01v8 w=243.2 l=1 ad=70.53 as=70.53 pd=486.98 ps=486.98 ; 152 uA; its gate charge leaves ibias about 3 mV from its final level 65 ns after enable
 xsinkholdt holdt nbias switchholdt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
 xswitchholdt switchholdt en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkrept rept nbias switchrept vss sky130_fd_pr__nfet_01v8 w=14.4 l=1 ad=4.18 as=4.18 pd=29.38 ps=29.38 ; 36 uA
-xswitchrept switchrept en vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xsinkrept rept nbias switchrept vss sky130_fd_pr__nfet_01v8 w=60.8 l=1 ad=17.63 as=17.63 pd=122.18 ps=122.18 ; 152 uA
+xswitchrept switchrept en vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.15 ad=4.41 as=4.41 pd=30.98 ps=30.98
 
 * WIRE ESTIMATES
 cwtankp tankp vss 13f ; wire and two coupling capacitor bottom plates

@@ -2,8 +2,8 @@
 .subckt tail_dac tail code0 code1 code2 code3 half en bias vdd vss
 
 * REFERENCE
-* eight half units carry the bias block's 480 uA (plus 32 uA a band step), so a half unit
-* carries an eighth of it: 60 uA at band 0 and 120 uA at band 15. The reference was made
+* eight half units carry the bias block's 480 uA (plus 36 uA a band step), so a half unit
+* carries an eighth of it: 60 uA at band 0 and 128 uA at band 15. The reference was made
 * four times stronger than two units to pull the bias line back after a gate charge lands
 * on it, but with standard nfet passes the step from code 7 to 8 still took 37 ns at
 * ss_hot and the line moved only 7 mV; the passes below set the settling.

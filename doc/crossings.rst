@@ -145,5 +145,9 @@ What we found
 - The fast, hot, low-supply crossing needs the most tail current: mid band ends on code 14, and
   band code 15 ends on code 15, the top of the range, at 0.999 V (within the limits) with VSD -
   VDSAT of 0.287 V and 16.0 mW. Band 15 keeps no spare code there, where ss_hot band 15 keeps two.
-  It stays listed in signoff/pending (crossing_ff_1v7_100c_band_15) until the DAC's range covers
-  it with a code to spare.
+  The DAC's reference now grows by 36 uA a band step instead of 32 uA. With that change (and the
+  detector as it stood before its replicas were widened) we ran `signoff sim ... calibrate --corner
+  ff_1v7_100c,ss_hot --at band_code=15` on 2026-12-23, on a copy of configs/crossings.toml that read
+  the changed cells from a scratch folder. Band code 15 ended on tail
+  code 13 at 0.990 V (VSD - VDSAT 0.287 V, 16.0 mW) at the crossing, and on code 11 at 0.968 V at
+  ss_hot.

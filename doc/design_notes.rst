@@ -167,6 +167,56 @@ pair and its 1/0.15 latch NMOS, which the kit's mismatch model scales up at that
 and 3/0.5 latch NMOS bring it to 1.47 mV and the total to 1.35%; an nfet_01v8 pair would match
 better but missed 8 ns at 0.55 V at ss_cold. The rest is the detector's own 1.29%, mostly its
 replicas. Four-times-wider replicas gave 0.79% in a scratch trial, at the cost of 150 uA and a
-lopsided threshold of 2.82% at ff_cold, and are not in the design yet. The row stays listed in
-signoff/pending.
+lopsided threshold of 2.82% at ff_cold.
+
+On the third attempt we shifted each device's threshold by 5 mV in turn and weighted the shift
+with the kit's mismatch sigma. That predicted 1.23% for the detector against the 1.29% measured,
+and showed that a replica counts twice as much as one follower (top replica 0.76%, bottom replica
+0.57%, each top follower 0.39%). The replicas are now 32/0.15, the top followers 8/0.15 (2.7 fF
+more on each tank node), and the replicas carry 152 uA, 3.8 times a follower's current density.
+The wide replicas had left the thresholds spread over 4.1% across the corners, because xcross no
+longer carried (k - 1) times the summing current. At 6.0 kohm the spread is 2.8%. The ratio is set
+a little below the one that centres the sinusoid bench, since the running circuit trips 1.0 to 1.7%
+lower. The trip sigma is 0.77% over 30 samples at tt, and detector_running is 2.50% at worst
+(ss_hot). The replicas cost 230 uA more, so ff_hot now draws 16.0 mW, where no power row applies.
+The larger replica sources put more gate charge on ibias, which in the block bench is still about
+3 mV from its final level 65 ns after enable (about 20 ns before). The detector's disabled current
+rose from 41 to 54 uA in the block bench and was not traced. No row covers either.
+
+Band 15 out of codes at the fast, hot, low-supply crossing
+----------------------------------------------------------
+
+At ff, 1.7 V and 100 C band code 15 ended on tail code 15, the top of the range. At that crossing
+the swing saturates against the tail's headroom, so each code adds little amplitude and the search
+climbs. The DAC's reference now grows by 36 uA a band step instead of 32 uA, 6% more unit current at
+band 15 and none at band 0. Band 15 then ends on code 13 there (0.990 V), and on code 11 at ss_hot
+(0.968 V, VSD - VDSAT 0.173 V). Run with `signoff sim` on a copy of configs/crossings.toml, recorded in
+doc/crossings.rst.
+
+Flat model table at typical
+---------------------------
+
+The logic bench's amplitude table was first taken from the model at tt, mid band. The model's swing
+meets the tail's headroom bound (1.26 V) from code 9 up, so codes 9 to 15 read the same amplitude, no
+reference can pick codes 10 to 14, and the bench counted 44 failures on a correct search. The table
+now comes from ss_hot, band 15, where every one of the 32 states has its own amplitude.
+
+Model Rp leaves out the running pair's loss
+-------------------------------------------
+
+The model takes Rp from the tank's own Q, as its equations say. In the running circuit the
+amplitude against tail current gives an effective Rp within 10% of that at four corners, but only
+197 ohm against 293 ohm at ff_hot, where the pair and the tail's headroom load the tank. The model
+then picks code 4 where the transistors pick 11. Both searches still end near the detector's
+threshold, so the calibrated amplitudes agree within 5%, and the model bench prints both codes.
+The small-signal output conductance of the pair at its DC point does not explain the gap at every
+corner (it halves the error at ff_hot and adds one at tt), so it was not added.
+
+Model tank sweep and a stopped tank
+-----------------------------------
+
+With one winding's resistance ten times too high the tank's -3 dB points fell outside the 1.5 to 3.5 GHz sweep
+and the model bench failed to read Q, and with the transistors' tank stopped it divided by a zero
+amplitude. The sweep now runs from 1 to 5 GHz, and a stopped tank ends the bench with a clear error,
+since there is then no amplitude to compare.
 

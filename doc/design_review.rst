@@ -76,7 +76,10 @@ Findings
      - The model and the transistors picking neighbouring codes costs 7 to 10% of the 10% limit.
      - medium
      - Tail step kept near 7% at mid band, and the model prints both codes.
-     - model bench, not built yet.
+     - model bench, row model_agreement at every corner. Sign-off run 4: the codes agree at tt
+       (4 and 4), differ by 1 at ss_hot and ff_cold and by 2 at ss_cold, and differ by 7 at ff_hot
+       (3 against 10), where the running pair loads the tank below the model's Rp. Both searches
+       end near the detector's threshold, so the calibrated amplitudes agree within 2.9%.
    * - R9
      - At tail code 1000 and ss_cold pushing follows the triode DAC.
      - medium
@@ -118,7 +121,9 @@ Review of the first circuit
 The first circuit (schematic core, lumped resonator) was read as a designer would, netlists and
 benches in full, with its waveforms taken from single runs at the failing corners. Its findings
 R10 to R16 are below. Sign-off run 3 is `signoff run signoff/feltank.toml` in `.ci/run` on a clean
-clone, 2026-12-23, with the drawn core extracted.
+clone, 2026-12-23, with the drawn core extracted. Sign-off run 4 is the same command on the design
+with the model, the logic benches, the flow, the wider detector replicas and 36 uA a band step,
+also on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -157,10 +162,11 @@ clone, 2026-12-23, with the drawn core extracted.
        VSD - VDSAT of 0.11 V.
      - medium
      - Band steering became proportional: the band code scales the DAC's reference (480 uA plus
-       32 uA a band step), so every band gets the same 2.1x range of tail codes. Gate-switched
+       36 uA a band step), so every band gets about the same range of tail codes. Gate-switched
        unit segments and one enable switch at the output give the mirrors their headroom.
      - rows dac_range_band_15 (final code at most 14) and dac_headroom_band_15 (VSD - VDSAT at
-       least 0.1 V) at ss_hot band 15. Sign-off run 3: code 13 with 0.171 V over VDSAT. At the fast, hot, 1.7 V crossing band 15 ends on code 15 (doc/crossings.rst), listed in signoff/pending.
+       least 0.1 V) at ss_hot band 15. Sign-off run 4: code 11 with 0.173 V over VDSAT. At the
+       fast, hot, 1.7 V crossing band 15 ends on code 13 with 36 uA a band step (doc/crossings.rst).
    * - R13
      - Every calibrated amplitude lay between 0.880 and 1.003 V, because the search ends on the
        largest code below 1.0 V.
@@ -248,7 +254,9 @@ small device decks on the kit's models, and reported six faults.
        as its followers. The running-circuit row is held on nominal runs, and the spread has a
        mismatch bench of its own.
      - rows detector_running, detector_threshold, detector_threshold_lopsided; row
-       detector_mismatch (sigma of the trip at most 1%, 30 samples at tt). Sign-off run 3: 1.97%, 1.60% and 2.39% at worst; detector_mismatch 1.345% against 1%, listed in signoff/pending.
+       detector_mismatch (sigma of the trip at most 1%, 30 samples at tt). Sign-off run 3: 1.97%,
+       1.60% and 2.39% at worst; detector_mismatch 1.345% against 1%. With replicas four times the
+       followers' width, sign-off run 4: 2.63%, 1.42% and 2.18% at worst; detector_mismatch 0.770%.
    * - P5
      - Counted from the synchroniser, done would come at 240 ns, not 220 ns.
      - medium

@@ -49,46 +49,53 @@ outside the drawn core, and the other blocks are simulated from their schematics
 - done rises one clock after the final code and half step are applied, when the swing has settled:
   220 ns after en when en rises just after a clock edge. After done the code stays fixed until en
   falls. A new band code needs a new enable.
-- The band code scales the DAC's unit current with the tank's loss (twice the unit at band 15 as
-  at band 0), so each band keeps the same relative range of tail codes.
+- The band code scales the DAC's unit current with the tank's loss (2.1 times the unit at band 15
+  as at band 0), so each band keeps about the same relative range of tail codes.
 
 ## Results
 
-Every figure below is from sign-off run 3 (`signoff run signoff/feltank.toml` in `.ci/run` on a clean
-clone, 2026-12-23), with the drawn core extracted and the resonator as its lumped model. Amplitude
-and done time are the worst of the nominal run and four mismatch samples at each corner. Margin is
-the distance to the limit as a share of it.
+Every figure below is from sign-off run 4 (`signoff run signoff/feltank.toml`, 2026-12-23, on the
+design as committed with these results), with the drawn core extracted and the resonator as its
+lumped model. Amplitude and done time are the worst of the nominal run and four mismatch samples
+at each corner. Margin is the distance to the nearer limit as a share of it. The model's figures
+(phase noise and agreement) take their parameters from block simulations at the same corner.
 
 | row | limit | worst | at | margin | status |
 |---|---|---|---|---|---|
-| coverage_low, frequency at band code 15 | at most 2.25 GHz | 2.1815 GHz | ff_hot | 3% | met |
-| coverage_high, frequency at band code 0 | at least 2.55 GHz | 2.6309 GHz | ss_hot | 3% | met |
-| coverage_low_stretch | at most 2.2 GHz | 2.1815 GHz | ff_hot | 0.8% | met (stretch) |
-| coverage_high_stretch | at least 2.6 GHz | 2.6309 GHz | ss_hot | 1.2% | met (stretch) |
-| startup, 90% after enable, mid band, code 1000 | at most 30 ns | 13.7 ns | ss_cold | 54% | met |
-| function_typical, calibrated amplitude | 0.85 to 1.15 V | 1.0171 V | tt | 12% | met |
-| function_corners, nominal devices | 0.85 to 1.15 V | 0.9832 to 1.0195 V | ff_hot, ff_cold | 11% | met |
-| amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9628 V | ss_hot sample 2 | 13% | met |
+| coverage_low, frequency at band code 15 | at most 2.25 GHz | 2.180 GHz | ff_hot | 3% | met |
+| coverage_high, frequency at band code 0 | at least 2.55 GHz | 2.6299 GHz | ss_hot | 3% | met |
+| coverage_low_stretch | at most 2.2 GHz | 2.180 GHz | ff_hot | 0.9% | met (stretch) |
+| coverage_high_stretch | at least 2.6 GHz | 2.6299 GHz | ss_hot | 1.2% | met (stretch) |
+| startup, 90% after enable, mid band, code 1000 | at most 30 ns | 13.9 ns | ss_cold | 54% | met |
+| function_typical, calibrated amplitude | 0.85 to 1.15 V | 1.0020 V | tt | 13% | met |
+| function_corners, nominal devices | 0.85 to 1.15 V | 0.9803 to 1.0020 V | ff_hot, tt | 13% | met |
+| amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9594 to 1.0245 V | ss_hot, ff_cold | 11% | met |
 | done_time, with mismatch | at most 250 ns | 219.8 ns | ss_cold sample 2 | 12% | met |
-| power after calibration | at most 16 mW | 11.67 mW | tt | 27% | met |
-| output_swing, clock output | at least 0.44 V | 0.676 V | ff_cold | 54% | met |
-| pushing, mid band | at most 40 MHz/V | 13.0 MHz/V | ff_cold | 67% | met |
-| phase_noise, phase_noise_typical_stretch, model_agreement | | | | | open: the model is not built yet |
-| logic_bench, logic_reset and the five flow rows | | | | | open: not built yet |
-| function_band_15 (own) | 0.85 to 1.15 V | 0.9847 V | ss_hot, band 15 | 14% | met |
-| function_band_0 (own) | 0.85 to 1.15 V | 1.0225 V | ff_cold, band 0 | 11% | met |
-| amplitude_band_15 (own), with mismatch | 0.85 to 1.15 V | 0.9645 V | ss_hot, band 15, sample 3 | 13% | met |
-| amplitude_band_0 (own), with mismatch | 0.85 to 1.15 V | 1.0334 V | ff_cold, band 0, sample 1 | 10% | met |
-| output_swing_next_stage (own) | at least 0.6 V | 0.676 V | ff_cold | 13% | met |
+| power after calibration | at most 16 mW | 11.95 mW | tt | 25% | met |
+| output_swing, clock output | at least 0.44 V | 0.674 V | ff_cold | 53% | met |
+| pushing, mid band | at most 40 MHz/V | 11.8 MHz/V | ff_cold | 71% | met |
+| phase_noise, Leeson estimate at 1 MHz (model) | at most -110 dBc/Hz | -121.4 dBc/Hz | ff_hot | 11.4 dB | met |
+| phase_noise_typical_stretch (model) | at most -116 dBc/Hz | -123.4 dBc/Hz | tt | 7.4 dB | met (stretch) |
+| model_agreement, calibrated amplitude | at most 10% | 2.9% | ss_hot | 71% | met |
+| logic_bench, failed checks | none | 0 | | | met |
+| logic_reset, unknown outputs after reset (Icarus) | none | 0 | | | met |
+| logic_routed, violations after routing | none | 0 | | | met |
+| logic_setup_slow, logic_hold_slow | at least 0 ns | 0.559 ns, 0.687 ns | slow Liberty | | met |
+| logic_setup_fast, logic_hold_fast | at least 0 ns | 1.280 ns, 0.211 ns | fast Liberty | | met |
+| function_band_15 (own) | 0.85 to 1.15 V | 0.9682 V | ss_hot, band 15 | 14% | met |
+| function_band_0 (own) | 0.85 to 1.15 V | 0.9852 V | ff_cold, band 0 | 14% | met |
+| amplitude_band_15 (own), with mismatch | 0.85 to 1.15 V | 0.9724 V | ss_hot, band 15, sample 4 | 14% | met |
+| amplitude_band_0 (own), with mismatch | 0.85 to 1.15 V | 1.0072 V | ff_cold, band 0 | 12% | met |
+| output_swing_next_stage (own) | at least 0.6 V | 0.674 V | ff_cold | 12% | met |
 | buffer_next_stage_steering (own) | at least 99% | 99.89% | ff_hot | 0.9% | met |
-| bank_stress (own), every switch node from enable | at most 1.95 V | 1.080 V | ff_cold | 45% | met |
+| bank_stress (own), every switch node from enable | at most 1.95 V | 1.096 V | ff_cold | 44% | met |
 | bank_stress_band_0 (own) | at most 1.95 V | 1.035 V | ff_cold, band 0 | 47% | met |
-| dac_range_band_15 (own), final tail code | at most 14 | 13 | ss_hot, band 15 | one code | met |
-| dac_headroom_band_15 (own), VSD - VDSAT | at least 0.1 V | 0.171 V | ss_hot, band 15 | 71% | met |
-| detector_running (own), in the whole circuit | at most 3% | 1.97% | ss_hot | 34% | met |
-| detector_threshold (own), sinusoids | at most 3% | 1.60% | ss_hot | 47% | met |
-| detector_threshold_lopsided (own) | at most 3% | 2.39% | ff_cold | 20% | met |
-| detector_mismatch (own), trip sigma, 30 samples | at most 1% | 1.345% | tt | -34% | missed, pending |
+| dac_range_band_15 (own), final tail code | at most 14 | 11 | ss_hot, band 15 | three codes | met |
+| dac_headroom_band_15 (own), VSD - VDSAT | at least 0.1 V | 0.173 V | ss_hot, band 15 | 73% | met |
+| detector_running (own), in the whole circuit | at most 3% | 2.63% | ss_hot | 12% | met |
+| detector_threshold (own), sinusoids | at most 3% | 1.42% | ff_cold | 53% | met |
+| detector_threshold_lopsided (own) | at most 3% | 2.18% | ff_cold | 27% | met |
+| detector_mismatch (own), trip sigma, 30 samples | at most 1% | 0.770% | tt | 23% | met |
 | comparator_low_common_mode (own), 2 mV at 0.55 V | at most 8 ns | 2.88 ns | ss_cold | 64% | met |
 | comparator_high_common_mode (own), 2 mV at 1.0 V | at most 8 ns | 1.26 ns | ss_cold | 84% | met |
 | comparator_decisions (own) | none | 0 | every corner | | met |
@@ -97,12 +104,14 @@ the distance to the limit as a share of it.
 Every figure of the calibrate, band, start-up and pushing benches comes from the extracted core with
 the other blocks as schematics; the detector, comparator, sar and buffer benches simulate those
 blocks' schematics alone. signoff reports the rows as met on the schematic, since part of every run
-is schematic. The planted fault (the transformer's secondary entered from its far end) stops the
-tank and fails function_typical.
+is schematic. Three planted faults are caught: the transformer's secondary entered from its far end
+stops the tank and fails function_typical, the comparator's inputs swapped send the search the wrong
+way and fail model_agreement, and a search that keeps a bit when the swing is above the reference
+fails logic_bench.
 
-At typical and mid band the search ends on tail code 5 with the half step, with the tank at
-2.312 GHz. Rows that are not met yet, and parts not built yet, are listed in signoff/pending; CI
-prints that list.
+At typical and mid band the search ends on tail code 4 with the half step, with the tank at
+2.312 GHz. doc/datasheet.rst gives the characteristics over the corners, with plots. Rows that
+are not met and parts not built would be listed in signoff/pending, which CI prints; it is empty.
 
 The drawn blocks have configurations of their own (kind analog), which require DRC and LVS and hold
 one row on the block alone:
@@ -151,9 +160,10 @@ source resistance with real edges, and starts the tank with a 2.5 fC charge kick
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine (only a run that ends
-SIGNOFF PASS is signed off), Python 3 with numpy and pytest, make, a C++ compiler, ngspice with its
-Verilator cosimulation (vlnggen), Verilator, Magic, Netgen, KLayout with its Python module
-($PYTHON_EXE), and the SKY130 kit under PDK_ROOT.
+SIGNOFF PASS is signed off), Python 3 with numpy and pytest (and matplotlib for the datasheet
+plots), make, a C++ compiler, ngspice with its Verilator cosimulation (vlnggen), Verilator, Icarus
+Verilog, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the OpenROAD flow scripts
+under FLOW_HOME with Yosys and OpenROAD, and the SKY130 kit under PDK_ROOT.
 
 `make` builds the SAR's cosimulation library, draws the core (build/layout/) and extracts it
 (build/merged/, Magic's extraction with its parallel fingers merged).
@@ -174,6 +184,19 @@ CI, recorded in doc/crossings.rst:
 
     make crossings
 
+The model bench, the logic benches and the flow run inside sign-off, and each can also be run
+alone. `make logic` runs the self-checking testbench and the reset test of sar_cal in Icarus (a
+few seconds), and `make flow` takes sar_cal through the stock OpenROAD flow on sky130hd and times it
+at the slow and fast corners (about a minute). The model bench at one corner (about 2.5 minutes):
+
+    signoff sim signoff/feltank.toml model --corner tt
+
+Records too long for CI come from the model. `make model-records` runs the model bench at every
+corner and the DAC's and detector's mismatch samples, and writes doc/model_records.rst (all 16 band
+codes at every corner, and 1000 mismatch draws of the calibrated amplitude). `make plots` adds the
+band ends and a start-up and draws the datasheet's plots into doc/. `make amplitude-table`
+regenerates the logic testbench's amplitude table from the model at ss_hot.
+
 CI (.ci/run) installs what it uses, runs `make` and `make test`, runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending.
 
@@ -183,10 +206,12 @@ configuration in signoff/ and prints signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the core, the analog top and the top level |
 | rtl/ | the SAR search and its d_cosim wrapper |
+| model/ | the Python model, its command bench, the long records and the logic table generator |
+| flow/ | the OpenROAD flow configuration, constraints and script for sar_cal |
 | layout/ | the Magic script that draws the pair, the tail DAC and the bank |
-| benches/ | ngspice decks and their post scripts |
-| scripts/ | measurement code, the extraction merge and the layout picture |
+| benches/ | ngspice decks and their post scripts, the Icarus testbenches of sar_cal |
+| scripts/ | measurement code, the extraction merge, the layout picture and the datasheet plots |
 | signoff/ | the locked limits, the configurations and the pending list |
 | configs/ | configurations for runs outside CI (the main job, the crossings) |
 | tests/ | tests of the scripts, their decks and the planted faults |
-| doc/ | design review, design notes, crossings and the layout picture |
+| doc/ | datasheet, design review, design notes, crossings, model records and plots |
