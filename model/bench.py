@@ -6,14 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 from feltank import (ModelError, figure_of_merit, leeson, noise_factor, parallel_resistance, search,
-                     series_inductance, signal_power, swing, tank_capacitance)
-from measure import MeasureError, read_wrdata, tank_q
+                     series_inductance, signal_power, swings, tank_capacitance)
+from measure import MeasureError, printed, read_wrdata, tank_q
 
 MID_BAND = 8
 OFFSET = 1e6
@@ -75,16 +73,6 @@ def simulate(name, deck):
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
     return result.stdout
-
-
-def echoed(text, name):
-    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
-    if not match:
-        raise BenchError(f"no '{name}' in the simulation output")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise BenchError(f"'{name}' reads {match.group(1)!r}, not a number") from None
 
 
 def oscillator(band, state, noise=False):
@@ -219,7 +207,7 @@ DEVICE_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rb
 
 def noise_shares(text):
     """Total input noise over the 2 MHz window and each device's share, from noise2."""
-    total = echoed(text, "inoise_total")
+    total = printed(text, "inoise_total")
     shares = {}
     for name, value in re.findall(r"^inoise_total[._](\S+)\s*=\s*(\S+)", text, re.M):
         if not name.endswith(DEVICE_PARTS):
@@ -236,12 +224,12 @@ def main():
 
     # operating point at the reset code for the tank's DC level and the tail's
     text = simulate("op_reset", oscillator(MID_BAND, 16))
-    tank_level = echoed(text, "tank_level")
-    tail_level = echoed(text, "tail_level")
+    tank_level = printed(text, "tank_level")
+    tail_level = printed(text, "tail_level")
 
     # tank: L, C and Q at every band code
     text = simulate("tank", tank(tank_level))
-    inductance = echoed(text, "inductance")
+    inductance = printed(text, "inductance")
     names = [f"z{band}" for band in range(16)]
     freq, *magnitudes = read_wrdata(RUN / "tank.txt", names)
     bands = []
@@ -253,18 +241,18 @@ def main():
     # DAC currents at every state and band
     text = simulate("dac", dac(tail_level))
     for entry in bands:
-        entry["currents_a"] = [echoed(text, f"dac_{entry['band']}_{state}") for state in range(32)]
+        entry["currents_a"] = [printed(text, f"dac_{entry['band']}_{state}") for state in range(32)]
 
     # detector threshold on sinusoids
     text = simulate("detector", detector())
-    threshold = echoed(text, "threshold_v")
+    threshold = printed(text, "threshold_v")
 
     # model calibration and noise at every band code
     for entry in bands:
-        amplitudes = [swing(current, entry["rp_ohm"], tail_level) for current in entry["currents_a"]]
+        amplitudes = swings(entry["currents_a"], entry["rp_ohm"], tail_level)
         entry["model_code"], entry["model_amp_v"] = search(amplitudes, threshold)
         text = simulate(f"noise_{entry['band']}", oscillator(entry["band"], 2 * entry["model_code"] + 1, noise=True))
-        entry["resonance_hz"] = echoed(text, "resonance")
+        entry["resonance_hz"] = printed(text, "resonance")
         total, shares = noise_shares(text)
         entry["noise_factor"] = noise_factor(total / 2e6, TEMP, entry["rp_ohm"])
         entry["poly_noise_share"] = sum(share for name, share in shares.items()
@@ -283,11 +271,11 @@ def main():
     (RUN / "post_calibrate.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
         raise BenchError("the calibrate post script failed, see post_calibrate.log")
-    transistor_amp = echoed(post.stdout, "amp_v")
+    transistor_amp = printed(post.stdout, "amp_v")
     if transistor_amp < 0.05:
         raise BenchError(f"the transistors' tank stopped ({transistor_amp:.4f} V), so there is no amplitude to compare")
-    transistor_code = int(echoed(post.stdout, "final_code"))
-    power = echoed(post.stdout, "power_mw") * 1e-3
+    transistor_code = int(printed(post.stdout, "final_code"))
+    power = printed(post.stdout, "power_mw") * 1e-3
     # a tank that has stopped prints its amplitude but no frequency
     transistor_freq = re.search(r"^freq_ghz = (\S+)", post.stdout, re.M)
 

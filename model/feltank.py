@@ -50,6 +50,11 @@ def swing(current, rp, limit):
     return min(4 / math.pi * current * rp, limit)
 
 
+def swings(currents, rp, limit):
+    """Swing at each tail state from the DAC's currents."""
+    return [swing(current, rp, limit) for current in currents]
+
+
 # CALIBRATION
 
 def search(amplitudes, threshold):

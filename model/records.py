@@ -1,7 +1,6 @@
 import argparse
 import datetime
 import json
-import re
 import statistics
 import sys
 from pathlib import Path
@@ -9,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from feltank import ModelError, search, swing
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from feltank import ModelError, search, swings
+from measure import MeasureError, printed
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 SEGMENTS = ["base", "half", "t0", "t1", "t2", "t3"]
@@ -42,13 +43,10 @@ def sample_figures(folder, names):
     for run in runs:
         text = run.read_text()
         for name in names:
-            match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
-            if not match:
-                raise ModelError(f"{run}: no {name}")
             try:
-                figures[name].append(float(match.group(1)))
-            except ValueError:
-                raise ModelError(f"{run}: {name} reads {match.group(1)!r}, not a number") from None
+                figures[name].append(printed(text, name))
+            except MeasureError as error:
+                raise ModelError(f"{run}: {error}") from None
     return figures
 
 
@@ -91,8 +89,7 @@ def state_currents(split):
 
 
 def calibrated(record, entry, split, threshold):
-    amplitudes = [swing(current, entry["rp_ohm"], record["tail_level_v"]) for current in state_currents(split)]
-    return search(amplitudes, threshold)
+    return search(swings(state_currents(split), entry["rp_ohm"], record["tail_level_v"]), threshold)
 
 
 def draws(record, band, sigmas, trip_sigma, generator):

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from feltank import ModelError, swing
+from feltank import ModelError, swings
 
 def amplitude_table(record, band):
     """Model differential peak in mV for each state 2 * code + half at one band code."""
@@ -13,7 +13,7 @@ def amplitude_table(record, band):
     currents = entry["currents_a"]
     if len(currents) != 32:
         raise ModelError(f"band code {band} has {len(currents)} DAC currents, not 32")
-    return [round(swing(current, entry["rp_ohm"], record["tail_level_v"]) * 1e3) for current in currents]
+    return [round(amplitude * 1e3) for amplitude in swings(currents, entry["rp_ohm"], record["tail_level_v"])]
 
 
 def write(record, band, path):

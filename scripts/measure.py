@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -67,6 +68,22 @@ def read_wrdata(path, names):
 
     table = np.array(data)
     return tuple(table[:, column] for column in range(columns))
+
+
+# PRINTED FIGURES
+
+def printed(text, name):
+    """The number printed as "name = number" in a log, which must appear exactly once."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"'{name}' is printed {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"'{name}' reads {found[0]!r}, not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"'{name}' reads {found[0]!r}, not a finite number")
+    return value
 
 
 def _is_number(token):

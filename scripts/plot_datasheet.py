@@ -1,5 +1,4 @@
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 from feltank import leeson, signal_power
-from measure import read_wrdata
+from measure import printed, read_wrdata
 
 TUNING_CORNERS = ["ss_hot", "tt", "ff_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:red", "ff_cold": "tab:green", "ff_hot": "tab:orange"}
@@ -21,10 +20,7 @@ SIZE = (5.0, 3.2)
 
 
 def figure_from(log, name):
-    match = re.search(rf"^{name} = (\S+)", Path(log).read_text(), re.M)
-    if not match:
-        raise SystemExit(f"plot_datasheet: no {name} in {log}")
-    return float(match.group(1))
+    return printed(Path(log).read_text(), name)
 
 
 def save(figure, name, run):

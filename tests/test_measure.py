@@ -365,3 +365,18 @@ def test_crossing_level_garbled():
         measure.crossing_level([0.8, float("nan")], [0.1, -0.1])
     with pytest.raises(MeasureError):
         measure.crossing_level([1.0], [0.0])
+
+
+# PRINTED FIGURES
+
+def test_printed_reads_its_own_name_only():
+    text = "trial1_amp_v = 1.1054\namp_v = 1.0171\nfinal_code = 5\n"
+    assert measure.printed(text, "amp_v") == 1.0171
+    assert measure.printed(text, "trial1_amp_v") == 1.1054
+    assert measure.printed(text, "final_code") == 5
+
+
+@pytest.mark.parametrize("text", ["", "amp_v = 1.0\namp_v = 1.1\n", "amp_v = nan_volts\n", "amp_v = nan\n", "amp = 1.0\n"])
+def test_printed_refuses_missing_repeated_or_garbled(text):
+    with pytest.raises(MeasureError):
+        measure.printed(text, "amp_v")
