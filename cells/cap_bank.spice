@@ -8,15 +8,15 @@ xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 
 * UNITS
-* Bit k has 2^k unit MIMs of 10 x 10 um a side (about 84 fF of differential step at tt)
+* Bit k has one MIM a side of 2^k times the capacitance of bit 0 (10 x 10 um, about 84 fF of differential step at tt)
 * and 2^k switch slices of 45 um, for a unit Q of 35 at tt, 22 at ss_hot and 60 at ff_cold
 * at 2.55 GHz. The long NMOS across each MIM keeps an off node at the tank's DC level,
 * so it moves with the tank's common mode at enable and never rises above the tank's
 * own peak. It is cut when the unit is on, so it takes no current then.
 
 * BIT 0
-xc0p0 tankp sp0 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc0n0 tankn sn0 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xc0p tankp sp0 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xc0n tankn sn0 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 xs0 sp0 band0 sn0 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
 xd0p sp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd0n sn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,10 +26,8 @@ xi0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as
 xi0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIT 1
-xc1p0 tankp sp1 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc1n0 tankn sn1 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc1p1 tankp sp1 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc1n1 tankn sn1 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xc1p tankp sp1 sky130_fd_pr__cap_mim_m3_1 w=14.22 l=14.22
+xc1n tankn sn1 sky130_fd_pr__cap_mim_m3_1 w=14.22 l=14.22
 xs1 sp1 band1 sn1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13 as=14.5 pd=95.2 ps=106
 xd1p sp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd1n sn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,14 +37,8 @@ xi1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as
 xi1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIT 2
-xc2p0 tankp sp2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc2n0 tankn sn2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc2p1 tankp sp2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc2n1 tankn sn2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc2p2 tankp sp2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc2n2 tankn sn2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc2p3 tankp sp2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc2n3 tankn sn2 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xc2p tankp sp2 sky130_fd_pr__cap_mim_m3_1 w=20.19 l=20.19
+xc2n tankn sn2 sky130_fd_pr__cap_mim_m3_1 w=20.19 l=20.19
 xs2 sp2 band2 sn2 vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=36 ad=26.1 as=27.6 pd=190 ps=201
 xd2p sp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2n sn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -56,22 +48,8 @@ xi2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as
 xi2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * BIT 3
-xc3p0 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n0 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3p1 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n1 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3p2 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n2 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3p3 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n3 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3p4 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n4 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3p5 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n5 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3p6 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n6 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3p7 tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xc3n7 tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xc3p tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=28.63 l=28.63
+xc3n tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=28.63 l=28.63
 xs3 sp3 band3 sn3 vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.6 pd=381 ps=391
 xd3p sp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 xd3n sn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
