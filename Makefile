@@ -24,7 +24,7 @@ test:
 
 # MAIN JOB
 # One whole-circuit calibration at typical and mid band, about 1.5 minutes on one thread.
-calibrate: cosim extracted
+calibrate: cosim wired
 	signoff sim configs/typical.toml calibrate --out build/calibrate
 
 clean:
@@ -33,38 +33,47 @@ clean:
 .PHONY: all cosim test calibrate clean
 
 # LAYOUT
-# Magic draws every block afresh from the script, and the default goal builds them for sign-off.
+# Magic draws every block and the core afresh from the script, and the default goal builds the
+# netlists that sign-off simulates.
 LAYOUT_DIR := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := pair tail_dac cap_bank
+DRAWN := pair cap_bank tail_dac core
+SCHEMATICS := cells/core.spice cells/pair.spice cells/tail_dac.spice cells/cap_bank.spice
 
-all: extracted
+all: wired
 
 layout:
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
-		|| { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
-	grep -q "^LAYOUT DONE" $(LAYOUT_DIR)/magic.log || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
-
-# Whole-circuit benches simulate Magic's extraction with its parallel fingers merged.
-extracted: layout
-	rm -rf build/merged
 	for cell in $(DRAWN); do \
-		signoff extract signoff/$$cell.toml $$cell > $(LAYOUT_DIR)/extract_$$cell.log 2>&1 \
-			|| { tail -20 $(LAYOUT_DIR)/extract_$$cell.log; exit 1; }; \
-		python3 scripts/merge_extracted.py build/extracted/$$cell.spice cells/$$cell.spice build/merged/$$cell.spice \
+		WRITE=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw_core.tcl < /dev/null > $(LAYOUT_DIR)/magic_$$cell.log 2>&1 \
+			|| { tail -20 $(LAYOUT_DIR)/magic_$$cell.log; exit 1; }; \
+		grep -q "^LAYOUT DONE" $(LAYOUT_DIR)/magic_$$cell.log || { tail -20 $(LAYOUT_DIR)/magic_$$cell.log; exit 1; }; \
+	done
+
+# Magic's extraction with its parallel fingers merged, then the wiring resistance of the
+# recorded current paths and the tank lines' inductance (build/wired/)
+extracted: layout
+	rm -rf build/extracted build/merged
+	signoff extract configs/extract.toml $(DRAWN) > $(LAYOUT_DIR)/extract.log 2>&1 \
+		|| { tail -20 $(LAYOUT_DIR)/extract.log; exit 1; }
+	for cell in $(DRAWN); do \
+		python3 scripts/merge_extracted.py build/extracted/$$cell.spice build/merged/$$cell.spice $(SCHEMATICS) \
 			|| exit 1; \
 	done
+
+wired: extracted
+	rm -rf build/wired
+	python3 scripts/wiring.py $(LAYOUT_DIR)/wiring.json build/wired $(foreach cell,$(DRAWN),$(cell)=build/merged/$(cell).spice)
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
-.PHONY: layout extracted layout-png
+.PHONY: layout extracted wired layout-png
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-crossings: cosim extracted
+crossings: cosim wired
 	signoff run configs/crossings.toml --out build/crossings
 
 .PHONY: crossings
@@ -74,7 +83,7 @@ crossings: cosim extracted
 # all 16 band codes and 1000 mismatch draws from the model. About 15 minutes on 8 cores.
 RECORDS_DIR := build/model_records
 
-model-records: cosim extracted
+model-records: cosim wired
 	signoff sim signoff/feltank.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5 --out $(RECORDS_DIR)/model
 	signoff sim signoff/tail_dac.toml steps --corner tt --samples 30 -j 8 --out $(RECORDS_DIR)/dac
 	signoff sim signoff/feltank.toml detector_mismatch --corner tt --samples 30 -j 8 --out $(RECORDS_DIR)/detector
@@ -83,7 +92,7 @@ model-records: cosim extracted
 
 # The logic bench's amplitude table comes from the model at ss_hot, band code 15, where the
 # swing stays under the headroom bound at every tail code, so every code can be a target.
-amplitude-table: cosim extracted
+amplitude-table: cosim wired
 	signoff sim signoff/feltank.toml model --corner ss_hot --out build/model_table
 	python3 model/table.py build/model_table/spec/model/ss_hot/model.json 15 benches/amplitude_table.mem
 

@@ -18,6 +18,12 @@ xck clkpin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 * tail code 1000 from kit buffers, as the SAR leaves it before release; band code 0
 * first, then 15, each from its own enable
 .param band_end=0
+
+* TANK LINES
+* The lines' inductance lies ahead of the core's pins, while the bank's capacitance sits along
+* them. Band code 0 runs with the whole line ahead of the core, which reads its frequency low,
+* and band code 15 with only the feed ahead of every capacitor, which reads it high.
+.param line_whole=1
 ven ensrc 0 pwl(0 0 1n 0 1.2n {vdd})
 ren ensrc enpin 1k
 vband bandsrc 0 {vdd*band_end}
@@ -31,7 +37,7 @@ xc3 hi 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
 
 * DUT
 xhalf bandlow 0 0 vdd vdd half sky130_fd_sc_hd__buf_1
-xosc vdd 0 irefp amp_ref clk enpin bandpin bandpin bandpin bandpin code0 code1 code2 code3 half outp outn comp oscillator
+xosc vdd 0 irefp amp_ref clk enpin bandpin bandpin bandpin bandpin code0 code1 code2 code3 half outp outn comp oscillator lines={line_whole}
 xload outp outn vdd 0 next_stage
 xcl comp 0 0 vdd vdd compbuf sky130_fd_sc_hd__buf_2
 
@@ -49,6 +55,7 @@ tran 5p 30n 0 5p
 let vd = v(xosc.tankp) - v(xosc.tankn)
 wrdata band_high.txt vd
 alterparam band_end=1
+alterparam line_whole=0
 reset
 save v(xosc.tankp) v(xosc.tankn)
 tran 5p 30n 0 5p

@@ -54,17 +54,17 @@ set wr_singlescale
 set wr_vecnames
 save v(band) v(xdut.xosc.tankp) v(xdut.xosc.tankn) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(xdut.half)
 save v(xdut.clkcomp) v(enpin) v(xdut.xosc.xcore.tail) v(vdd) i(vdd) v(xdut.comp) v(xdut.xosc.det) v(xdut.xosc.rep)
-save v(xdut.xosc.xcore.xbank.sp0) v(xdut.xosc.xcore.xbank.sn0) v(xdut.xosc.xcore.xbank.sp1) v(xdut.xosc.xcore.xbank.sn1)
-save v(xdut.xosc.xcore.xbank.sp2) v(xdut.xosc.xcore.xbank.sn2) v(xdut.xosc.xcore.xbank.sp3) v(xdut.xosc.xcore.xbank.sn3)
-save @m.xdut.xosc.xcore.xdac.xmbase.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xosc.xcore.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat]
+save v(xdut.xosc.xcore.xbank_sp0) v(xdut.xosc.xcore.xbank_sn0) v(xdut.xosc.xcore.xbank_sp1) v(xdut.xosc.xcore.xbank_sn1)
+save v(xdut.xosc.xcore.xbank_sp2) v(xdut.xosc.xcore.xbank_sn2) v(xdut.xosc.xcore.xbank_sp3) v(xdut.xosc.xcore.xbank_sn3)
+save @m.xdut.xosc.xcore.xdac_xmbase.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xosc.xcore.xdac_xmbase.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5p 300n 0 5p
 let vd = v(xdut.xosc.tankp) - v(xdut.xosc.tankn)
 let vout = v(outp) - v(outn)
 let supply = v(vdd)
 let power = -v(vdd) * i(vdd)
 let tail = v(xdut.xosc.xcore.tail)
-let dac_vsd = abs(@m.xdut.xosc.xcore.xdac.xmbase.msky130_fd_pr__pfet_01v8[vds])
-let dac_vdsat = abs(@m.xdut.xosc.xcore.xdac.xmbase.msky130_fd_pr__pfet_01v8[vdsat])
+let dac_vsd = abs(@m.xdut.xosc.xcore.xdac_xmbase.msky130_fd_pr__pfet_01v8[vds])
+let dac_vdsat = abs(@m.xdut.xosc.xcore.xdac_xmbase.msky130_fd_pr__pfet_01v8[vdsat])
 let clk = v(xdut.clkcomp)
 let en = v(enpin)
 let done = v(done)
@@ -76,14 +76,14 @@ let c2 = v(code2)
 let c3 = v(code3)
 let half_step = v(xdut.half)
 let band = v(band)
-let bank_p0 = v(xdut.xosc.xcore.xbank.sp0)
-let bank_n0 = v(xdut.xosc.xcore.xbank.sn0)
-let bank_p1 = v(xdut.xosc.xcore.xbank.sp1)
-let bank_n1 = v(xdut.xosc.xcore.xbank.sn1)
-let bank_p2 = v(xdut.xosc.xcore.xbank.sp2)
-let bank_n2 = v(xdut.xosc.xcore.xbank.sn2)
-let bank_p3 = v(xdut.xosc.xcore.xbank.sp3)
-let bank_n3 = v(xdut.xosc.xcore.xbank.sn3)
+let bank_p0 = v(xdut.xosc.xcore.xbank_sp0)
+let bank_n0 = v(xdut.xosc.xcore.xbank_sn0)
+let bank_p1 = v(xdut.xosc.xcore.xbank_sp1)
+let bank_n1 = v(xdut.xosc.xcore.xbank_sn1)
+let bank_p2 = v(xdut.xosc.xcore.xbank_sp2)
+let bank_n2 = v(xdut.xosc.xcore.xbank_sn2)
+let bank_p3 = v(xdut.xosc.xcore.xbank_sp3)
+let bank_n3 = v(xdut.xosc.xcore.xbank_sn3)
 wrdata calibrate.txt vd vout supply power tail dac_vsd dac_vdsat clk en done comp det_rep c0 c1 c2 c3 half_step band bank_p0 bank_n0 bank_p1 bank_n1 bank_p2 bank_n2 bank_p3 bank_n3
 .endc
 .end

@@ -45,8 +45,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let gm_n_ms = @m.xosc.xcore.xpair.xmn1.msky130_fd_pr__nfet_01v8[gm] * 1000
-let gm_p_ms = @m.xosc.xcore.xpair.xmp1.msky130_fd_pr__pfet_01v8[gm] * 1000
+let gm_n_ms = @m.xosc.xcore.xpair_xmn1.msky130_fd_pr__nfet_01v8[gm] * 1000
+let gm_p_ms = @m.xosc.xcore.xpair_xmp1.msky130_fd_pr__pfet_01v8[gm] * 1000
 let tail_v = v(xosc.xcore.tail)
 print gm_n_ms gm_p_ms tail_v
 save v(xosc.tankp) v(xosc.tankn) v(enpin)

@@ -17,7 +17,7 @@ xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 * BIT 0
 xc0p tankp sp0 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 xc0n tankn sn0 sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
-xs0 sp0 band0 sn0 vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
+xs0 sp0 band0 sn0 vss sky130_fd_pr__nfet_01v8 w=63.03 l=0.15 nf=11 ad=11.23 as=11.23 pd=72.68 ps=72.68
 xd0p sp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd0n sn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr0p tankp bandb0 sp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -28,7 +28,7 @@ xi0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as
 * BIT 1
 xc1p tankp sp1 sky130_fd_pr__cap_mim_m3_1 w=14.22 l=14.22
 xc1n tankn sn1 sky130_fd_pr__cap_mim_m3_1 w=14.22 l=14.22
-xs1 sp1 band1 sn1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=18 ad=13 as=14.5 pd=95.2 ps=106
+xs1 sp1 band1 sn1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=15 ad=15.72 as=15.72 pd=101.24 ps=101.24
 xd1p sp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd1n sn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr1p tankp bandb1 sp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -39,7 +39,7 @@ xi1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as
 * BIT 2
 xc2p tankp sp2 sky130_fd_pr__cap_mim_m3_1 w=20.19 l=20.19
 xc2n tankn sn2 sky130_fd_pr__cap_mim_m3_1 w=20.19 l=20.19
-xs2 sp2 band2 sn2 vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=36 ad=26.1 as=27.6 pd=190 ps=201
+xs2 sp2 band2 sn2 vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=25 ad=30.74 as=30.74 pd=195.74 ps=195.74
 xd2p sp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2n sn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr2p tankp bandb2 sp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -50,9 +50,9 @@ xi2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as
 * BIT 3
 xc3p tankp sp3 sky130_fd_pr__cap_mim_m3_1 w=28.63 l=28.63
 xc3n tankn sn3 sky130_fd_pr__cap_mim_m3_1 w=28.63 l=28.63
-xs3 sp3 band3 sn3 vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.6 pd=381 ps=391
-xd3p sp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xd3n sn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+xs3 sp3 band3 sn3 vss sky130_fd_pr__nfet_01v8 w=360 l=0.15 nf=45 ad=60.56 as=60.56 pd=383.14 ps=383.14
+xd3p sp3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xd3n sn3 band3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xr3p tankp bandb3 sp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr3n tankn bandb3 sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xi3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -1,5 +1,5 @@
 * analog part of feltank: core, resonator, detection and clock output
-.subckt oscillator vdd vss iref amp_ref clk en band0 band1 band2 band3 code0 code1 code2 code3 half outp outn comp
+.subckt oscillator vdd vss iref amp_ref clk en band0 band1 band2 band3 code0 code1 code2 code3 half outp outn comp lines=1
 
 * INPUT BUFFERS
 * band lines drive up to 0.5 pF of switch gate, en reaches four blocks
@@ -12,7 +12,8 @@ xben en vss vss vdd vdd enable sky130_fd_sc_hd__buf_2
 * BLOCKS
 xbias iref enable bnd0 bnd1 bnd2 bnd3 pbias dacbias detbias bufbias vdd vss bias
 xcore tankp tankn code0 code1 code2 code3 half bnd0 bnd1 bnd2 bnd3 enable dacbias pbias vdd vss core
-xres tankp tankn resonator
+xres resp resn resonator
+xlines resp resn tankp tankn tank_lines whole={lines}
 xdet tankp tankn amp_ref det rep enable detbias vdd vss peak_detector
 xcmp det rep clk comp vdd vss comparator
 xbuf tankp tankn outp outn bufbias vdd vss cml_buffer

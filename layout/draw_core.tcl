@@ -48,9 +48,13 @@ proc note {path kind layer args} {
 }
 
 # Metal on a path. The current runs along x or y; times counts identical copies in parallel,
-# and distributed marks a stripe that collects its current evenly along its length.
-proc wire {path layer x1 y1 x2 y2 along {times 1} {distributed 0}} {
-    rect $layer $x1 $y1 $x2 $y2
+# and distributed marks a stripe that collects its current evenly along its length. A list of
+# layers (such as {m4 m5}) draws them all, carrying the current side by side.
+proc wire {path layers x1 y1 x2 y2 along {times 1} {distributed 0}} {
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    set layer [join $layers +]
     set dx [expr {abs($x2 - $x1)}]
     set dy [expr {abs($y2 - $y1)}]
     set length [expr {$along eq "x" ? $dx : $dy}]
@@ -118,11 +122,12 @@ proc write_record {file} {
 }
 
 # MAIN
-# make looks for the last line, which an error keeps Magic from reaching. DRAW may name
-# some of the blocks while one is being worked on.
+# make looks for the last line, which an error keeps Magic from reaching. Magic writes a poly
+# resistor's implant into the first GDS of a session only, so each run writes one cell, the
+# one that WRITE names. DRAW may name fewer blocks while one is being worked on.
 set folder build/layout
 file mkdir $folder
-set blocks {pair cap_bank tail_dac}
+set blocks {pair cap_bank tail_dac core}
 if {[info exists env(DRAW)]} {
     set blocks $env(DRAW)
 }
@@ -134,8 +139,13 @@ foreach block $blocks {
         puts stderr "drawing $block failed: $message\n$errorInfo"
         quit -noprompt
     }
-    gds write $folder/$block.gds
 }
+set written [lindex $blocks end]
+if {[info exists env(WRITE)]} {
+    set written $env(WRITE)
+}
+load $written
+gds write $folder/$written.gds
 write_record $folder/wiring.json
 puts "LAYOUT DONE"
 quit -noprompt

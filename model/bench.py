@@ -38,7 +38,6 @@ PREAMBLE = f"""\
 .include {environment("SIGNOFF_HEADER")}
 .include {environment("SIGNOFF_NETLIST")}
 .include {RUN / "kit.spice"}
-.include {ROOT / "cells/core.spice"}
 .include {ROOT / "cells/oscillator.spice"}
 """
 
@@ -119,17 +118,18 @@ echo resonance = $&fpk
 """
 
 
-def tank(level):
-    """Resonator alone at 100 MHz for L, and resonator with the bank at every band code."""
-    lines = [f"model: tank with the bank, every band code\n{PREAMBLE}", "vdd vdd 0 {vdd}",
-             f"vcm cm 0 {level:.4f}",
-             "xalone ap an resonator", "rap ap cm 1g", "ran an cm 1g", "ialone an ap dc 0 ac 1"]
+def tank():
+    """Resonator and tank lines alone at 100 MHz for L, and with the disabled core at every band
+    code. With en low the DAC is off, pbias at vdd holds the PMOS off and the tank sits at 0 V,
+    so the NMOS are off too and the core loads the tank with its capacitance and loss alone."""
+    lines = [f"model: tank with the disabled core, every band code\n{PREAMBLE}", "vdd vdd 0 {vdd}",
+             "xalone rp rn resonator", "xlinesalone rp rn ap an tank_lines",
+             "rap ap 0 1g", "ran an 0 1g", "ialone an ap dc 0 ac 1"]
     for band in range(16):
-        lines.append(f"xres{band} p{band} n{band} resonator")
+        lines.append(f"xres{band} rp{band} rn{band} resonator")
+        lines.append(f"xlines{band} rp{band} rn{band} p{band} n{band} tank_lines")
         pins = " ".join("vdd" if bit else "0" for bit in bits(band))
-        lines.append(f"xbank{band} p{band} n{band} {pins} vdd 0 cap_bank")
-        lines.append(f"rcp{band} p{band} cm 100k")
-        lines.append(f"rcn{band} n{band} cm 100k")
+        lines.append(f"xcore{band} p{band} n{band} 0 0 0 0 0 {pins} 0 vdd vdd vdd 0 core")
         lines.append(f"i{band} n{band} p{band} dc 0 ac 1")
     magnitudes = " ".join(f"z{band}" for band in range(16))
     lets = "\n".join(f"let z{band} = mag(v(p{band}) - v(n{band}))" for band in range(16))
@@ -165,7 +165,8 @@ def dac(tail_level):
     sources += "\n" + "\n".join(f"vs{i} s{i} 0 0" for i in range(5))
     newline = "\n"
     return f"""model: tail DAC current at every state and band code
-{PREAMBLE}vdd vdd 0 {{vdd}}
+{PREAMBLE}.include {ROOT / "cells/tail_dac.spice"}
+vdd vdd 0 {{vdd}}
 iref 0 irefp {{ref_current}}
 ven en 0 {{vdd}}
 {sources}
@@ -228,7 +229,7 @@ def main():
     tail_level = printed(text, "tail_level")
 
     # tank: L, C and Q at every band code
-    text = simulate("tank", tank(tank_level))
+    text = simulate("tank", tank())
     inductance = printed(text, "inductance")
     names = [f"z{band}" for band in range(16)]
     freq, *magnitudes = read_wrdata(RUN / "tank.txt", names)

@@ -6,8 +6,9 @@ share all four nets, model and length are one device: their widths, junction are
 and perimeters add, and nf counts them. Wiring capacitors between the same two nets
 add. MIM capacitors and resistors are kept as they are, since their value is not
 linear in their size. Devices whose four terminals are one net are dropped. A merged
-device takes the instance name of the schematic's device on the same nets, where there
-is exactly one, so that benches can probe it by the schematic's name.
+device or a MIM takes the instance name of the schematic's device on the same nets,
+where there is exactly one, so that benches and the wiring network can find it by the
+schematic's name (x1_m1 for the device m1 of the schematic's instance x1).
 """
 
 import sys
@@ -15,6 +16,7 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_MODELS = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_"
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
@@ -45,28 +47,67 @@ def _parameters(tokens, line_number):
     return parameters
 
 
-def schematic_names(text, cell):
-    """Instance names of the MOS devices of one subcircuit, keyed by model, length and nets."""
-    names = {}
-    inside = False
+def _subcircuits(text):
+    """{name: (ports, element lines)} of every subcircuit in the text."""
+    found, current = {}, None
     for line in text.splitlines():
-        tokens = line.split()
-        if not tokens:
+        tokens = line.split(";")[0].split()
+        if not tokens or tokens[0].startswith("*"):
             continue
         first = tokens[0].lower()
-        if first == ".subckt":
-            inside = len(tokens) > 1 and tokens[1] == cell
-            continue
-        if first.startswith(".ends"):
-            inside = False
-            continue
-        if inside and first.startswith("x") and len(tokens) > 5 and tokens[5].startswith(MOS_MODELS):
-            drain, gate, source, body, model = tokens[1:6]
+        if first == ".subckt" and len(tokens) > 1:
+            current = tokens[1]
+            found[current] = ([token for token in tokens[2:] if "=" not in token], [])
+        elif first.startswith(".ends"):
+            current = None
+        elif current and not first.startswith("."):
+            found[current][1].append(tokens)
+    return found
+
+
+def _flat_devices(subcircuits, cell, prefix="", nets=None):
+    """Device lines of a cell with its instances flattened, named and netted as in a flat
+    extraction (instance x1's device m1 becomes x1_m1, its inner net n becomes x1_n)."""
+    ports, elements = subcircuits[cell]
+    nets = nets or {port: port for port in ports}
+
+    def net(name):
+        return nets.get(name, prefix + name)
+
+    for tokens in elements:
+        plain = [token for token in tokens[1:] if "=" not in token]
+        model = plain[-1] if plain else ""
+        if tokens[0][0] in "xX" and model in subcircuits:
+            inner_ports = subcircuits[model][0]
+            if len(inner_ports) != len(plain) - 1:
+                raise MergeError(f"{tokens[0]} has {len(plain) - 1} nets, and {model} has {len(inner_ports)} ports")
+            inner = {port: net(outer) for port, outer in zip(inner_ports, plain[:-1])}
+            yield from _flat_devices(subcircuits, model, prefix + tokens[0] + "_", inner)
+        else:
+            yield [prefix + tokens[0], *[net(node) for node in plain[:-1]], model,
+                   *[token for token in tokens[1:] if "=" in token]]
+
+
+def schematic_names(text, cell):
+    """Instance names of the MOS and MIM devices of one subcircuit, flattened through its
+    instances, keyed by model, length and nets (MOS) or by the plates' nets (MIM)."""
+    subcircuits = _subcircuits(text)
+    if cell not in subcircuits:
+        return {}
+    names = {}
+    for tokens in _flat_devices(subcircuits, cell):
+        name, model = tokens[0], next((token for token in tokens[1:] if token.startswith("sky130_")), "")
+        if model.startswith(MOS_MODELS) and len(tokens) > 5 and tokens[5] == model:
+            drain, gate, source, body = tokens[1:5]
             lengths = [token.split("=", 1)[1] for token in tokens[6:] if token.lower().startswith("l=")]
             if len(lengths) != 1:
                 continue
             key = (model, round(_value(lengths[0]), 6), min(drain, source), gate, max(drain, source), body)
-            names.setdefault(key, []).append(tokens[0])
+        elif model.startswith(MIM_MODEL) and len(tokens) > 3 and tokens[3] == model:
+            key = (model, tokens[1], tokens[2])
+        else:
+            continue
+        names.setdefault(key, []).append(name)
     return {key: found[0] for key, found in names.items() if len(found) == 1}
 
 
@@ -81,6 +122,7 @@ def merge(text, names=None):
 
     devices = OrderedDict()
     capacitors = OrderedDict()
+    mims = {}
     kept = []
     body_start = None
     for number, line in enumerate(lines, 1):
@@ -134,13 +176,23 @@ def merge(text, names=None):
                 capacitors[key] = capacitors.get(key, 0.0) + value
             continue
 
+        # MIM CAPACITORS
+        if first.startswith("x") and len(tokens) > 3 and tokens[3].startswith(MIM_MODEL):
+            key = (tokens[3], tokens[1], tokens[2])
+            mims.setdefault(key, []).append(len(kept))
+
         kept.append(line)
 
     if body_start is None:
         raise MergeError("no .subckt line")
 
-    body = []
     used = set()
+    for key, places in mims.items():
+        if len(places) == 1 and names.get(key):
+            kept[places[0]] = " ".join([names[key], *kept[places[0]].split()[1:]])
+            used.add(names[key])
+
+    body = []
     for index, ((model, length, drain, gate, source, bulk), sizes) in enumerate(devices.items()):
         name = names.get((model, round(length, 6), drain, gate, source, bulk))
         if name is None or name in used:
@@ -158,12 +210,12 @@ def merge(text, names=None):
 
 
 def main(arguments):
-    if len(arguments) != 3:
-        raise SystemExit("usage: merge_extracted.py EXTRACTED SCHEMATIC OUTPUT")
-    source, schematic, target = (Path(argument) for argument in arguments)
+    if len(arguments) < 3:
+        raise SystemExit("usage: merge_extracted.py EXTRACTED OUTPUT SCHEMATIC ...")
+    source, target, *schematics = (Path(argument) for argument in arguments)
     try:
         text = source.read_text()
-        reference = schematic.read_text()
+        reference = "\n".join(schematic.read_text() for schematic in schematics)
     except OSError as error:
         raise SystemExit(f"merge_extracted.py: cannot read an input ({error})")
     cells = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt ")]

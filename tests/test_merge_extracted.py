@@ -92,3 +92,42 @@ def test_garbled_value_fails():
         merge(EXTRACTED.replace("ad=3", "ad=three"))
     with pytest.raises(MergeError, match="capacitor without a value"):
         merge(EXTRACTED.replace("C2 in out 1f", "C2 in out one"))
+
+
+HIERARCHY = """.subckt top a b vdd vss
+xb a b vss blk
+xc b a vss blk
+xcap a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends
+.subckt blk in out gnd
+xm1 out in mid gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ; a comment, with words
+xm2 mid in gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
+xplate out mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ends
+"""
+
+FLAT = """* top, extracted by Magic
+.subckt top a b vdd vss
+X0 b a xb_mid vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=0.15
+X1 a b xc_mid vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=0.15
+X2 xb_mid a vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=0.15
+X3 b xb_mid sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+X4 a vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+.ends
+"""
+
+
+def test_instances_flatten_to_flat_names():
+    names = schematic_names(HIERARCHY, "top")
+    merged = {tokens[0]: tokens[1:] for tokens in devices(merge(FLAT, names))}
+    assert merged["xb_xm1"][:3] == ["b", "a", "xb_mid"]
+    assert merged["xc_xm1"][:3] == ["a", "b", "xc_mid"]
+    assert merged["xb_xm2"][:3] == ["vss", "a", "xb_mid"]
+    # MIMs are named by their plates' nets, and kept unmerged
+    assert merged["xb_xplate"] == ["b", "xb_mid", "sky130_fd_pr__cap_mim_m3_1", "l=5", "w=5"]
+    assert merged["xcap"][:2] == ["a", "vss"]
+
+
+def test_instance_with_wrong_net_count_fails():
+    with pytest.raises(MergeError, match="has 2 nets"):
+        schematic_names(HIERARCHY.replace("xb a b vss blk", "xb a b blk"), "top")
