@@ -39,13 +39,18 @@ def node(name):
     return outer.get(name, f"xcore.{name}")
 
 
+def voltage(name):
+    """A core net's voltage as a control expression; ground has none of its own."""
+    return "0" if node(name) == "0" else f"v({node(name)})"
+
+
 def deck(edges, parameters):
     pins = {port: "vdd" for port in CORE_PORTS}
     pins.update(tankp="tankp", tankn="tankn", dacbias="dacbias", pbias="pbias", vss="0")
     probes = "\n".join(f"rkit_{parameter} kit_{parameter} 0 {{{parameter}}}" for parameter in parameters)
     currents = "\n".join(f"let dc_{edge['resistor']} = @r.xcore.{edge['resistor'].lower()}[i]\n"
                          f"echo dc_{edge['resistor']} = $&dc_{edge['resistor']}" for edge in edges)
-    swings = "\n".join(f"let ac_{edge['resistor']} = mag(v({node(edge['nodes'][0])}) - v({node(edge['nodes'][1])}))\n"
+    swings = "\n".join(f"let ac_{edge['resistor']} = mag({voltage(edge['nodes'][0])} - {voltage(edge['nodes'][1])})\n"
                        f"echo ac_{edge['resistor']} = $&ac_{edge['resistor']}" for edge in edges)
     values = "\n".join(f"let value_{parameter} = @rkit_{parameter}[resistance]\n"
                        f"echo value_{parameter} = $&value_{parameter}" for parameter in parameters)

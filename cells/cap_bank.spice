@@ -4,8 +4,8 @@
 * FIXED PART
 * sets code 0 at 2.63 GHz at ss_hot and code 15 at 2.18 GHz at ff_hot on the extracted core,
 * inside 2.6 to 2.2 GHz; two halves turned opposite ways load tankp and tankn alike
-xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
+xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 
 * UNITS
 * Bit k has one MIM a side of 2^k times the capacitance of bit 0 (10 x 10 um, about 84 fF of differential step at tt)

@@ -42,7 +42,7 @@ xut3 gt3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 p
 * One switch cuts the whole DAC from the tail while disabled. The gates of the base and
 * of code 1000 then already sit on the bias line at enable, so no gate charge lands on
 * it and the current is there at once. 1000 um: about 5 ohm, 22 mV at 4.5 mA.
-xien enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xien enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.32 as=2.48 pd=8.66 ps=17.24
 xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsen tail enb dacout vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.58
+xsen tail enb dacout vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=165 as=167.9 pd=1066 ps=1087.16
 .ends

@@ -1,5 +1,5 @@
 # CAP BANK
-set bank_fixed 16.1                  ;# um, side of each fixed MIM
+set bank_fixed 14.4                  ;# um, side of each fixed MIM
 set bank_sides {10.0 14.22 20.19 28.63}   ;# um, MIM side of bits 0 to 3
 set bank_fingers {11 15 25 45}       ;# switch fingers of bits 0 to 3
 # Bit 0 keeps fingers of 5 um. Its flat extracted unit Q fell by 0.3 at ss_hot and by 6 at
