@@ -220,3 +220,75 @@ and the model bench failed to read Q, and with the transistors' tank stopped it 
 amplitude. The sweep now runs from 1 to 5 GHz, and a stopped tank ends the bench with a clear error,
 since there is then no amplitude to compare.
 
+
+Wiring resistance took the bank's unit Q below its row
+------------------------------------------------------
+
+With the bank redrawn from the kit's generators, one MIM a bit and via arrays at every stack, the
+extracted bank gave unit_q 27.1 / 17.4 / 45.6 at tt / ss_hot / ff_cold before any resistance, and
+15.9 at ss_hot once the recorded wiring went in. Most of the drop from the schematic's 20.3 is
+capacitance: the generator's stripes put about 7 fF between sp0 and sn0, and Magic counts the
+generator's metal4 over each MIM plate as metal3 to metal4 overlap. The rest is the bit 0 path,
+about 0.5 ohm a side at typical, mostly mcon and via1 at the stripe ends, and twice that at the
+high resistance corner. Metal2 along whole fingers saved resistance but cost as much in sp to sn
+capacitance. The bit 0 switch went from 45 to 63 um (11 fingers of 5.73 um), which brought unit_q to
+34.3 / 21.1 / 58.2 with the wiring in and lsb_step to 64.9 fF at ff_cold (limit 62).
+
+The band fell 6% on the drawn core
+----------------------------------
+
+The first band run on the drawn core, with the fixed MIMs still at 16.1 um, gave code 0 at
+2.459 GHz at ss_hot against 2.55 GHz. The drawn bank extracts about 200 fF more than its schematic
+at code 0 (the planes over the MIM columns and the overlap counted on every plate), and the tank
+lines add 76 pH of loop inductance, ahead of the whole core in the model. The fixed MIMs went to
+14.4 um, which gave 2.627 GHz at ss_hot for code 0 and 2.175 GHz at ff_cold for code 15, both
+stretch edges met.
+
+Poly resistor implant lost from all but the first GDS
+-----------------------------------------------------
+
+The core failed LVS with both of the pair's bias resistors read as generic poly, while the pair alone
+passed. The script wrote pair.gds first and core.gds later in the same Magic session, and Magic
+emitted the resistor's RPM layer into the first GDS only, so every later file lacked it. Each Magic
+run now writes one cell (make layout runs it once for each of the four cells).
+
+Lumped line inductance and the band ends
+----------------------------------------
+
+signoff takes no inductor into an extracted netlist, so the tank lines' inductance is a coupled pair
+of inductors on the resonator's side of the core's pins. The design review of the plan showed that
+this reads code 15 25 to 56 MHz low in a ladder of the bank's rows, since the bank's capacitance sits
+along the lines. The band bench now bounds both ends: code 0 runs with the whole line ahead of the
+core (its frequency reads low) and code 15 with only the feed ahead of every capacitor (it reads
+high).
+
+One resistor a path understates a shared trunk's far end
+--------------------------------------------------------
+
+The network gives each path one resistor, so a trunk that several sources share shows its mean drop,
+and the review of the plan found a case where the far source dropped 1.55 times more. The supply drop
+row now takes the whole DAC current through every piece up to the farthest mirror, and a stripe's
+drop to its far end (half its length, where the network takes a third).
+
+Gate wiring slowed the DAC's settling
+-------------------------------------
+
+The redrawn DAC first settled from code 7 to 8 in 15.85 ns at ss_hot against 15 ns. About 140 fF of
+wiring sat on gt3. A poly bar joins each unit's four gates above the diffusion, gt3's track runs
+lowest, right over the unit pads, and only four dacout straps cross the gate channels, which cut gt3
+to 88 fF and the settling to 14.55 ns.
+
+The MIM model is a bare capacitor
+---------------------------------
+
+The plan counted the kit's MIM model as carrying its plate and top-contact resistance, as the
+model in the kit's reference folder does. The combined library that the benches load has a bare
+capacitor, so the bank's record now carries each MIM's bottom plate (a third of a square of metal3)
+and its top contacts (counted as via3 cuts, as the reference model does).
+
+Inline comments in the schematic broke device names
+---------------------------------------------------
+
+merge_extracted.py read the words of a trailing `; comment` as nets, so the DAC's base and half-step
+devices, whose schematic lines carry such comments, lost their names in the merged core and the
+wiring script could not find them. The comment is cut before the line is read.

@@ -270,3 +270,182 @@ small device decks on the kit's models, and reported six faults.
      - Corrected. The two halves measured within 9% of the same gain, so no weighting was added.
      - row detector_threshold_lopsided.
 
+
+Review of the built specification
+---------------------------------
+
+With every row met, the landed design was read at a design review: the netlists with waveforms from
+probe decks at the corners that matter, the drawn blocks with their GDS and extraction, the model,
+logic and flow, and the README as a new user would. It found that the drawn blocks were extracted
+for capacitance alone and drawn apart, with no wiring resistance or line inductance in any run.
+Sign-off run 5 is `signoff run` on each configuration in signoff/, on the design with the drawn core
+of this section, 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - Each bank slice reached its MIM through one via1 and one via2 cut (7.9 ohm a side), which took
+       unit_q from 29.95 / 18.99 / 51.3 to 15.3 / 11.35 / 20.9 (tt / ss_hot / ff_cold), and the switch
+       stripes carried li for half their length.
+     - high
+     - The bank redrawn from the kit's generators: one MIM a side for each bit, each bottom plate on
+       metal3 straight over its switch's stripes with via arrays at both levels, metal over whole
+       fingers, a 63 um bit 0 switch. Every drawn piece of a tank or supply path is recorded as it is
+       drawn, and scripts/wiring.py turns the record into resistors in the extracted netlist, scaled
+       at each corner by the kit's own parameters.
+     - row unit_q on signoff/cap_bank.toml, whose netlist carries the wiring resistance. Sign-off
+       run 5: 34.3 / 21.1 / 58.2 at tt / ss_hot / ff_cold, with lsb_step 64.9 fF at its lowest (ff_cold).
+   * - R18
+     - The bank was 40 x 226 um, fed at one end on 3 um lines with the fixed MIM at the far end; with
+       the lines as a ladder the calibration at ss_hot band 15 ended on code 15 at 0.751 V.
+     - high
+     - One drawn core: the bank at the resonator's ports with the fixed MIMs at the feed and the tank
+       lines as metal4 and metal5 planes over its MIM columns, the pair below it and the DAC below
+       that. The lines' resistance is in the core's netlist and their inductance (Grover's formulas
+       on the drawn pieces) in a coupled pair on the resonator's side of the core's pins.
+     - rows function_band_15, dac_range_band_15 and dac_headroom_band_15 at ss_hot, coverage at every
+       corner, bank_q_code0 and bank_q_code15 on signoff/core.toml. Sign-off run 5: band 15 at ss_hot ends on tail code 11 at 0.974 V (0.948 V at worst with mismatch); code 0 at 2.6267 GHz at ss_hot and code 15 at 2.1752 GHz at ff_cold; the core's Q through the lines 73.1 at code 0 (ff_cold) and 27.2 at code 15 (ss_hot) at worst.
+   * - R19
+     - The DAC's supply reached its mirror trunk through one 0.4 x 49.6 um metal2 strap and two via2
+       cuts: 105 mV at 6.0 mA, 15 mA/um against 2.8 mA/um.
+     - high
+     - The DAC redrawn with a metal4 sheet 52 um wide from its vdd pin and via arrays to every row
+       bus; the core's vdd pin is the DAC's own.
+     - rows supply_drop (at most 10 mV, to the farthest mirror) and current_density (every recorded
+       piece against the technology LEF) on signoff/core.toml; row dac_headroom_band_15. Sign-off
+       run 5: 0.89 mV at 6.6 mA (ss_hot), worst density 66.4% of the LEF's figure (the pair's NMOS drains on tankp, ff_cold), VSD - VDSAT 0.163 V at ss_hot band 15.
+   * - R20
+     - The model's agreement row compares two searches that end at one threshold, and the model is
+       50% high at the transistors' final code at ff_hot.
+     - high
+     - not built yet
+     - not built yet
+   * - R21
+     - The comparator fault moves no model figure.
+     - medium
+     - not built yet (the fault is aimed at function_typical, the shortest bench whose row it fails)
+     - not built yet
+   * - R22
+     - Phase noise is taken at the model's bias, and Rp and f0 come from different resonances.
+     - medium
+     - not built yet
+     - not built yet
+   * - R23
+     - The long records' yield is 100% by construction.
+     - medium
+     - not built yet
+     - not built yet
+   * - R24
+     - The power row includes the bench's next-stage copy on the IP's supply.
+     - medium
+     - not built yet
+     - not built yet
+   * - R25
+     - With en low the IP draws about 1 mA, most of it the DAC's reference.
+     - medium
+     - not built yet
+     - not built yet
+   * - R26
+     - No assembled core, no wiring to the resonator, no transformer requirements, no area, LEF or
+       Verilog model.
+     - medium
+     - The assembled core, its area and floorplan are built (R17 to R19); the abstract, the
+       transformer's requirements and the Verilog model are not built yet.
+     - signoff/core.toml (DRC, LVS, rows); the rest not built yet
+   * - R27
+     - Bad inputs are refused only after the whole run.
+     - low
+     - not built yet
+     - not built yet
+   * - R28
+     - The result's bound leaves out the detector's error, and detector_running has no row at the
+       band ends.
+     - low
+     - not built yet
+     - not built yet
+   * - R29
+     - Sizing comments that the simulations contradict.
+     - low
+     - not built yet for the blocks that this work left unchanged; the redrawn blocks' comments state
+       what their runs showed
+     - not built yet
+   * - R30
+     - The Icarus reset test cannot see internal unknowns.
+     - low
+     - not built yet
+     - not built yet
+   * - R31
+     - The datasheet lacks a vendor's sections.
+     - low
+     - not built yet
+     - not built yet
+
+Review of the drawn core's plan
+-------------------------------
+
+The plan for the drawn core and its wiring network was given to one reviewer with only the
+specification, the requirements and the plan, before the core was assembled. The reviewer worked the
+cases by hand and with small decks on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The kit's process sections all load typical resistors, so a corner that names no res and cap
+       would simulate ss_hot with typical vias (via1 11.85 against 4.5 ohm at the high corner), and a
+       bit 3 unit Q of 19.9 would be 13.1.
+     - high
+     - None needed: every corner of the project names res and cap (high at ss, low at ff), and the
+       network's resistors scale with the kit's parameters of that corner.
+     - rows unit_q (cap_bank), bank_q_code0 and bank_q_code15 (core) at ss_hot with res and cap high.
+   * - D2
+     - The lines lumped ahead of the core read code 15 25 to 56 MHz low against a ladder of the
+       bank's rows, enough to pass the binding 2.25 GHz edge on a bench while the circuit misses it.
+     - high
+     - The band bench bounds both ends: code 0 with the whole line, code 15 with only the feed.
+     - band bench, rows coverage_low and coverage_high. Sign-off run 5: 2.6267 GHz at ss_hot for code 0 and 2.1752 GHz at ff_cold for code 15, both stretch edges met.
+   * - D3
+     - One resistor a path gives a shared trunk's mean drop: 1.55 times less than the far source's
+       on a DAC trunk fed from one end.
+     - medium
+     - The supply drop row takes the whole current through every piece to the farthest mirror, and
+       half of each stripe's length.
+     - row supply_drop.
+   * - D4
+     - The density row took 1.0 V at 2.3 GHz, while the specification allows 1.15 V, and the LEF's
+       figures hold at 90 C against a 100 C corner.
+     - medium
+     - The row drives 1.15 V differential peak at 2.3 GHz; the 90 C basis is stated beside the
+       figure in the README.
+     - row current_density.
+   * - D5
+     - One centre distance for lines whose spacing changes along their length.
+     - medium
+     - The lines' inductance sums Grover's filament terms over every pair of drawn pieces, each at
+       its own centre distance.
+     - tests/test_wiring.py (two halves of a bar equal the bar, spacing raises the loop).
+   * - D6
+     - The combined library's MIM is a bare capacitor, so its plate and contacts were counted
+       nowhere.
+     - low
+     - Each bank MIM's bottom plate and top contacts are recorded on its path.
+     - row unit_q.
+   * - D7
+     - li on a recorded path would count as nothing.
+     - low
+     - li has its sheet resistance in the network, and the density bench refuses a layer that the
+       LEF gives no limit for.
+     - tests/test_wiring.py; paths bench.

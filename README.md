@@ -32,9 +32,10 @@ step to centre the result, and then raises done. A CML buffer drives the differe
                   +------------+
 ```
 
-The pair, the tail DAC and the bank (the drawn core) are laid out in Magic by layout/draw_core.tcl,
-and every whole-circuit bench simulates their extracted netlists. The resonator stays a lumped model
-outside the drawn core, and the other blocks are simulated from their schematics.
+The pair, the tail DAC and the bank are drawn as one cell, the core, by layout/draw_core.tcl, and
+every whole-circuit bench simulates its extracted netlist with the resistance of its drawn current
+paths and the inductance of its tank lines. The resonator stays a lumped model outside the core, and
+the other blocks are simulated from their schematics.
 
 ## Operation
 
@@ -54,45 +55,46 @@ outside the drawn core, and the other blocks are simulated from their schematics
 
 ## Results
 
-Every figure below is from sign-off run 4 (`signoff run signoff/feltank.toml`, 2026-12-23, on the
-design as committed with these results), with the drawn core extracted and the resonator as its
-lumped model. Amplitude and done time are the worst of the nominal run and four mismatch samples
-at each corner. Margin is the distance to the nearer limit as a share of it. The model's figures
-(phase noise and agreement) take their parameters from block simulations at the same corner.
+Every figure below is from sign-off run 5 (`signoff run signoff/feltank.toml`, 2026-12-24, on the
+design as committed with these results), with the drawn core extracted, its wiring network in, and
+the resonator as its lumped model. Amplitude and done time are the worst of the nominal run and four
+mismatch samples at each corner. Margin is the distance to the nearer limit as a share of it. The
+model's figures (phase noise and agreement) take their parameters from block simulations at the same
+corner.
 
 | row | limit | worst | at | margin | status |
 |---|---|---|---|---|---|
-| coverage_low, frequency at band code 15 | at most 2.25 GHz | 2.180 GHz | ff_hot | 3% | met |
-| coverage_high, frequency at band code 0 | at least 2.55 GHz | 2.6299 GHz | ss_hot | 3% | met |
-| coverage_low_stretch | at most 2.2 GHz | 2.180 GHz | ff_hot | 0.9% | met (stretch) |
-| coverage_high_stretch | at least 2.6 GHz | 2.6299 GHz | ss_hot | 1.2% | met (stretch) |
+| coverage_low, frequency at band code 15 | at most 2.25 GHz | 2.1752 GHz | ff_cold | 3.3% | met |
+| coverage_high, frequency at band code 0 | at least 2.55 GHz | 2.6267 GHz | ss_hot | 3.0% | met |
+| coverage_low_stretch | at most 2.2 GHz | 2.1752 GHz | ff_cold | 1.1% | met (stretch) |
+| coverage_high_stretch | at least 2.6 GHz | 2.6267 GHz | ss_hot | 1.0% | met (stretch) |
 | startup, 90% after enable, mid band, code 1000 | at most 30 ns | 13.9 ns | ss_cold | 54% | met |
-| function_typical, calibrated amplitude | 0.85 to 1.15 V | 1.0020 V | tt | 13% | met |
-| function_corners, nominal devices | 0.85 to 1.15 V | 0.9803 to 1.0020 V | ff_hot, tt | 13% | met |
-| amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9594 to 1.0245 V | ss_hot, ff_cold | 11% | met |
+| function_typical, calibrated amplitude | 0.85 to 1.15 V | 1.0112 V | tt | 12% | met |
+| function_corners, nominal devices | 0.85 to 1.15 V | 0.9625 to 1.0112 V | ss_hot, tt | 12% | met |
+| amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9561 to 1.0240 V | ss_hot, tt | 11% | met |
 | done_time, with mismatch | at most 250 ns | 219.8 ns | ss_cold sample 2 | 12% | met |
-| power after calibration | at most 16 mW | 11.95 mW | tt | 25% | met |
-| output_swing, clock output | at least 0.44 V | 0.674 V | ff_cold | 53% | met |
-| pushing, mid band | at most 40 MHz/V | 11.8 MHz/V | ff_cold | 71% | met |
-| phase_noise, Leeson estimate at 1 MHz (model) | at most -110 dBc/Hz | -121.4 dBc/Hz | ff_hot | 11.4 dB | met |
+| power after calibration | at most 16 mW | 11.94 mW | tt | 25% | met |
+| output_swing, clock output | at least 0.44 V | 0.676 V | ff_cold | 54% | met |
+| pushing, mid band, from the calibrate bench | at most 40 MHz/V | 10.9 MHz/V | ff_cold | 73% | met |
+| phase_noise, Leeson estimate at 1 MHz (model) | at most -110 dBc/Hz | -121.6 dBc/Hz | ff_hot | 11.6 dB | met |
 | phase_noise_typical_stretch (model) | at most -116 dBc/Hz | -123.4 dBc/Hz | tt | 7.4 dB | met (stretch) |
-| model_agreement, calibrated amplitude | at most 10% | 2.9% | ss_hot | 71% | met |
+| model_agreement, calibrated amplitude | at most 10% | 5.0% | ss_hot | 50% | met |
 | logic_bench, failed checks | none | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | none | 0 | | | met |
 | logic_routed, violations after routing | none | 0 | | | met |
 | logic_setup_slow, logic_hold_slow | at least 0 ns | 0.559 ns, 0.687 ns | slow Liberty | | met |
 | logic_setup_fast, logic_hold_fast | at least 0 ns | 1.280 ns, 0.211 ns | fast Liberty | | met |
-| function_band_15 (own) | 0.85 to 1.15 V | 0.9682 V | ss_hot, band 15 | 14% | met |
-| function_band_0 (own) | 0.85 to 1.15 V | 0.9852 V | ff_cold, band 0 | 14% | met |
-| amplitude_band_15 (own), with mismatch | 0.85 to 1.15 V | 0.9724 V | ss_hot, band 15, sample 4 | 14% | met |
-| amplitude_band_0 (own), with mismatch | 0.85 to 1.15 V | 1.0072 V | ff_cold, band 0 | 12% | met |
-| output_swing_next_stage (own) | at least 0.6 V | 0.674 V | ff_cold | 12% | met |
+| function_band_15 (own) | 0.85 to 1.15 V | 0.9744 V | ss_hot, band 15 | 15% | met |
+| function_band_0 (own) | 0.85 to 1.15 V | 1.0015 V | ff_cold, band 0 | 13% | met |
+| amplitude_band_15 (own), with mismatch | 0.85 to 1.15 V | 0.9479 V | ss_hot, band 15, sample 2 | 12% | met |
+| amplitude_band_0 (own), with mismatch | 0.85 to 1.15 V | 1.0126 V | ff_cold, band 0, sample 1 | 12% | met |
+| output_swing_next_stage (own) | at least 0.6 V | 0.676 V | ff_cold | 13% | met |
 | buffer_next_stage_steering (own) | at least 99% | 99.89% | ff_hot | 0.9% | met |
-| bank_stress (own), every switch node from enable | at most 1.95 V | 1.096 V | ff_cold | 44% | met |
-| bank_stress_band_0 (own) | at most 1.95 V | 1.035 V | ff_cold, band 0 | 47% | met |
+| bank_stress (own), every switch node from enable | at most 1.95 V | 1.086 V | ff_cold | 44% | met |
+| bank_stress_band_0 (own) | at most 1.95 V | 1.037 V | ff_cold, band 0 | 47% | met |
 | dac_range_band_15 (own), final tail code | at most 14 | 11 | ss_hot, band 15 | three codes | met |
-| dac_headroom_band_15 (own), VSD - VDSAT | at least 0.1 V | 0.173 V | ss_hot, band 15 | 73% | met |
-| detector_running (own), in the whole circuit | at most 3% | 2.63% | ss_hot | 12% | met |
+| dac_headroom_band_15 (own), VSD - VDSAT | at least 0.1 V | 0.163 V | ss_hot, band 15 | 63% | met |
+| detector_running (own), in the whole circuit | at most 3% | 2.68% | ss_hot | 11% | met |
 | detector_threshold (own), sinusoids | at most 3% | 1.42% | ff_cold | 53% | met |
 | detector_threshold_lopsided (own) | at most 3% | 2.18% | ff_cold | 27% | met |
 | detector_mismatch (own), trip sigma, 30 samples | at most 1% | 0.770% | tt | 23% | met |
@@ -101,33 +103,77 @@ at each corner. Margin is the distance to the nearer limit as a share of it. The
 | comparator_decisions (own) | none | 0 | every corner | | met |
 | sar_search (own) | none | 0 | every corner | | met |
 
-Every figure of the calibrate, band, start-up and pushing benches comes from the extracted core with
-the other blocks as schematics; the detector, comparator, sar and buffer benches simulate those
-blocks' schematics alone. signoff reports the rows as met on the schematic, since part of every run
-is schematic. Three planted faults are caught: the transformer's secondary entered from its far end
-stops the tank and fails function_typical, the comparator's inputs swapped send the search the wrong
-way and fail model_agreement, and a search that keeps a bit when the swing is above the reference
-fails logic_bench.
+Every figure of the calibrate, band and start-up benches comes from the drawn core with its wiring
+network, behind the tank lines' inductance, with the other blocks as schematics; the detector,
+comparator, sar and buffer benches simulate those blocks' schematics alone. signoff reports the rows
+as met on the schematic, since part of every run is schematic. Pushing is read from the calibrate
+bench's own supply step after done. The band bench bounds the lumped line: band code 0 runs with
+the whole line ahead of the core (its frequency reads low) and band code 15 with only the feed ahead
+of every capacitor (it reads high). Three planted faults are caught, each on the shortest bench whose
+row it fails: the transformer's secondary entered from its far end stops the tank, and the
+comparator's inputs swapped send the search the wrong way, both failing function_typical (the
+calibration at tt alone), and a search that keeps a bit when the swing is above the reference fails
+logic_bench.
 
 At typical and mid band the search ends on tail code 4 with the half step, with the tank at
-2.312 GHz. doc/datasheet.rst gives the characteristics over the corners, with plots. Rows that
+2.283 GHz. doc/datasheet.rst gives the characteristics over the corners, with plots. Rows that
 are not met and parts not built would be listed in signoff/pending, which CI prints; it is empty.
 
-The drawn blocks have configurations of their own (kind analog), which require DRC and LVS and hold
-one row on the block alone:
+## Drawn core
 
-| block | row | limit | worst | at | status |
+![drawn core](doc/core_layout.png)
+
+The core is 99.5 x 280.0 um (27,870 um2 of drawn shapes, signoff's area figure). The bank sits at
+the resonator's ports, the pair below it and the DAC at the bottom, all on the tank's axis (tankp
+left, tankn right). The tank lines are metal4 and metal5 planes over the bank's MIM columns, whose
+top edges are the core's tankp and tankn pins; metal5 carries them on over the pair's drains. The
+bank's fixed MIMs sit at the feed and each bit is one MIM a side with its switch between them. The
+pair is interdigitated in two-finger units with end dummies inside a substrate guard ring, and the
+DAC's half units stand in a common-centroid array with a ring of dummies inside an n-tap ring and a
+substrate ring. The DAC's vdd pin is the core's, on a metal4 sheet 52 um wide; vss leaves on both
+sides at the pair; the control pins are metal2 on the left edge. Every device is drawn by the kit's
+own Magic generators, and the script holds the placement, routing and matching.
+
+| drawn | not drawn |
+|---|---|
+| pair, tail DAC, bank, tank lines, tail line, supply trunks, guard rings | the transformer (a lumped model outside the core, connected at tankp and tankn) |
+| | peak detector, comparator, CML buffer, bias, kit cells of the logic (simulated from their schematics) |
+| | sar_cal (taken through the stock OpenROAD flow on its own, not joined to the core) |
+
+Magic extracts capacitance only. The layout script records every piece of metal and every via array
+on the tank's paths and the supply trunks as it draws them, and scripts/wiring.py turns the record
+into a resistor a path in the merged extraction: squares times the sheet resistance and cuts times
+the cut resistance of Magic's technology file at typical, scaled at each corner by the kit's own
+parameters and with their temperature coefficients. Each path moves the terminals of the devices it
+feeds onto a node of its own, so that signoff still matches the netlist to the schematic. The
+transistor models carry their own diffusion contacts; the MIM model is a bare capacitor, so each bank
+MIM's plate and top contacts are recorded. The tank lines' inductance (Grover's partial inductances
+of every drawn piece, 76 pH of loop) lies on the resonator's side of the core's pins as a coupled
+pair, because signoff takes no inductor into an extracted netlist.
+
+The drawn blocks and the core have configurations of their own (kind analog), which require DRC and
+LVS and hold rows on the block alone. cap_bank, tail_dac and core are judged on netlists with the
+wiring network; the pair on Magic's own extraction, so that its layout fault is simulated as drawn.
+Figures from sign-off run 5 (`signoff run` on each configuration, 2026-12-24):
+
+| cell | row | limit | worst | at | status |
 |---|---|---|---|---|---|
 | pair | negative differential conductance at 2.9 mA | at least 8.3 mS | 10.57 mS | ss_hot | met |
-| cap_bank | unit Q at 2.55 GHz | at least 17 | 19.0 | ss_hot | met |
-| cap_bank | step from code 0 to 1 | 62 to 103 fF | 68.8 fF | ff_cold | met |
-| cap_bank | capacitance from code 0 to 15 | at least 1300 fF | 1107.5 fF | ff_cold | missed (stretch, gates nothing) |
-| tail_dac | worst code step against one LSB | 0.5 to 1.5 | 0.996 | ss_hot | met |
-| tail_dac | settling of the step from code 7 to 8 to 1% | at most 15 ns | 14.45 ns | ss_hot | met |
+| cap_bank | unit Q at 2.55 GHz, with the wiring resistance | at least 17 | 21.1 | ss_hot | met |
+| cap_bank | step from code 0 to 1 | 62 to 103 fF | 64.9 fF | ff_cold | met |
+| cap_bank | capacitance from code 0 to 15 | at least 1300 fF | 1134.6 fF | ff_cold | missed (stretch, gates nothing) |
+| tail_dac | worst code step against one LSB | 0.5 to 1.5 | 0.995 | ss_hot | met |
+| tail_dac | settling of the step from code 7 to 8 to 1% | at most 15 ns | 14.6 ns | ss_hot | met |
+| core | Q through the tank lines at band code 0, core disabled | at least 50 | 73.1 | ff_cold | met |
+| core | Q through the tank lines at band code 15, core disabled | at least 20 | 27.2 | ss_hot | met |
+| core | supply drop to the farthest DAC mirror at 6.6 mA | at most 10 mV | 0.89 mV | ss_hot | met |
+| core | worst current density of a recorded piece | at most 100% of the LEF's | 66.4%, the NMOS drains on tankp | ff_cold | met |
 
-All three pass DRC (KLayout's deck and Magic's full rules) and LVS. The pair's configuration also
-carries the layout fault (drain stripes counted one unit off, so the cross-coupling is lost), which
-its row catches.
+All four pass DRC (KLayout's deck and Magic's full rules) and LVS. The density figure is against the
+technology LEF's average and RMS figures, which hold at a junction temperature of 90 C, at the DAC's
+largest current and 1.15 V differential peak at 2.3 GHz on the tank. The pair's configuration also
+carries the layout fault (each drain stripe on the other device's bus, so the cross-coupling is
+lost), which its row catches.
 
 ## Pins
 
@@ -165,8 +211,10 @@ plots), make, a C++ compiler, ngspice with its Verilator cosimulation (vlnggen),
 Verilog, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), the OpenROAD flow scripts
 under FLOW_HOME with Yosys and OpenROAD, and the SKY130 kit under PDK_ROOT.
 
-`make` builds the SAR's cosimulation library, draws the core (build/layout/) and extracts it
-(build/merged/, Magic's extraction with its parallel fingers merged).
+`make` builds the SAR's cosimulation library, draws the core and its blocks (build/layout/, one
+Magic run a cell), extracts them (build/merged/, Magic's extraction with its parallel fingers merged)
+and adds the wiring network (build/wired/, the netlists that sign-off simulates, and the tank
+lines). `make layout-png` draws doc/core_layout.png from the core's GDS.
 
 The main job calibrates the whole circuit once at typical and mid band, printing amplitude, final
 code, done time, frequency, power and the detector's threshold in the running circuit. It takes
@@ -174,7 +222,7 @@ about 1.5 minutes on one thread:
 
     make calibrate
 
-The tests of the measurement and merge scripts, the known-answer test among them:
+The tests of the measurement, merge and wiring scripts, the known-answer test among them:
 
     make test
 
@@ -208,10 +256,10 @@ configuration in signoff/ and prints signoff/pending.
 | rtl/ | the SAR search and its d_cosim wrapper |
 | model/ | the Python model, its command bench, the long records and the logic table generator |
 | flow/ | the OpenROAD flow configuration, constraints and script for sar_cal |
-| layout/ | the Magic script that draws the pair, the tail DAC and the bank |
+| layout/ | the Magic script that draws the core, its three blocks and the record of their current paths |
 | benches/ | ngspice decks and their post scripts, the Icarus testbenches of sar_cal |
-| scripts/ | measurement code, the extraction merge, the layout picture and the datasheet plots |
+| scripts/ | measurement code, the extraction merge, the wiring network, the layout picture and the datasheet plots |
 | signoff/ | the locked limits, the configurations and the pending list |
-| configs/ | configurations for runs outside CI (the main job, the crossings) |
+| configs/ | configurations for runs outside CI (the main job, the crossings, the raw extraction) |
 | tests/ | tests of the scripts, their decks and the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, model records and plots |
