@@ -118,6 +118,20 @@ def density(element, dc_ma, rms_ma):
     return worst
 
 
+def edge_densities(edges, text, values, temperature):
+    """{resistor: worst share of its density limits} from the run's DC currents and AC swings."""
+    shares = {}
+    for edge in edges:
+        name = edge["resistor"]
+        dc_ma = abs(printed(text, f"dc_{name}")) * 1e3
+        ac_ma = printed(text, f"ac_{name}") / effective_ohms(edge, values, temperature) * 1e3
+        rms_ma = math.sqrt(dc_ma ** 2 + (ac_ma / math.sqrt(2)) ** 2)
+        shares[name] = max(density(element, dc_ma, rms_ma) for element in edge["elements"])
+    if not shares:
+        raise BenchError("the core's network has no resistor")
+    return shares
+
+
 def main():
     run = Path(environment("SIGNOFF_DIR"))
     temperature = float(environment("SIGNOFF_TEMP"))
@@ -152,17 +166,11 @@ def main():
     print(f"supply_drop_mv = {current * effective_ohms(supply, values, temperature, spread=2) * 1e3:.3f}")
 
     # CURRENT DENSITY
-    worst, worst_name = 0.0, ""
-    for edge in edges:
-        name = edge["resistor"]
-        dc_ma = abs(printed(text, f"dc_{name}")) * 1e3
-        ac_ma = printed(text, f"ac_{name}") / effective_ohms(edge, values, temperature) * 1e3
-        rms_ma = math.sqrt(dc_ma ** 2 + (ac_ma / math.sqrt(2)) ** 2)
-        share = max(density(element, dc_ma, rms_ma) for element in edge["elements"])
+    shares = edge_densities(edges, text, values, temperature)
+    for name, share in shares.items():
         print(f"density_{name}_pct = {share * 100:.2f}")
-        if share >= worst:
-            worst, worst_name = share, name
-    print(f"density_pct = {worst * 100:.2f}")
+    worst_name = max(shares, key=shares.get)
+    print(f"density_pct = {shares[worst_name] * 100:.2f}")
     print(f"worst path: {worst_name}", file=sys.stderr)
 
 

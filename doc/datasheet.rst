@@ -3,7 +3,7 @@ feltank datasheet
 
 feltank is a 2.4 GHz digitally tuned LC oscillator for SKY130 with an amplitude calibration. Its
 resonator is a series-connected two-port transformer, two 0.53 nH windings of Q 6 at k = 0.9 (2.014
-nH in series). A 4-bit switched MIM bank tunes it from about 2.63 to 2.18 GHz, a complementary
+nH in series). A 4-bit switched MIM bank tunes it from about 2.63 to 2.17 GHz, a complementary
 nfet_01v8/pfet_01v8 cross-coupled pair sustains it, and a binary-weighted PMOS tail DAC sets its
 current. After enable, a successive-approximation search sets the tail code so that the
 differential peak amplitude meets twice amp_ref (1.0 V), and a CML buffer drives the clock into its
@@ -125,11 +125,13 @@ hot at low supply, passives against devices) were run once and are recorded in d
 Characteristics
 ---------------
 
-Every figure is from sign-off run 4 (`signoff run signoff/feltank.toml`, 2026-12-23, on the design
-as committed with this datasheet). Min and max are over the five
-corners, and typ is tt. "extracted core" means the whole circuit with the pair, DAC and bank from
-their extracted layouts and the other blocks as schematics. The model's figures take their
-parameters from block simulations at the same corner.
+Every figure is from sign-off run 5 (`signoff run signoff/feltank.toml`, 2026-12-24, on the design
+as committed with this datasheet). Min and max are over the five corners, and typ is tt, except
+where a row names its corners. "extracted core" means the whole circuit with the drawn core's
+extracted netlist, its wiring resistance and its tank lines' inductance, and the other blocks as
+schematics. The model's figures take their parameters from block simulations at the same corner.
+The two band-end rows bound the tank lines, whose inductance is lumped ahead of the core: with the
+whole line ahead, code 0 reads low, and with only the feed, code 15 reads high.
 
 .. list-table::
    :header-rows: 1
@@ -141,28 +143,28 @@ parameters from block simulations at the same corner.
      - unit
      - source
      - limit
-   * - frequency at band code 0
-     - 2.630
-     - 2.751
-     - 2.875
+   * - frequency at band code 0, with the whole tank line ahead of the core
+     - 2.627
+     - 2.731
+     - 2.836
      - GHz
      - extracted core
      - at least 2.55 (stretch 2.6)
-   * - frequency at band code 15
-     - 1.947
-     - 2.061
-     - 2.180
+   * - frequency at band code 15, with only the feed ahead of the core
+     - 1.967
+     - 2.070
+     - 2.175
      - GHz
      - extracted core
      - at most 2.25 (stretch 2.2)
    * - frequency at mid band, calibrated
-     - 2.186
-     - 2.312
-     - 2.446
+     - 2.173
+     - 2.283
+     - 2.398
      - GHz
      - extracted core
      - 
-   * - start-up to 90%, mid band, code 1000, 1 mV kick
+   * - start-up to 90%, mid band, code 1000, 1 mV kick (ss_cold and ss_hot only)
      - 11.5
      - 
      - 13.9
@@ -170,23 +172,23 @@ parameters from block simulations at the same corner.
      - extracted core
      - at most 30 at ss_cold and ss_hot
    * - calibrated differential peak, nominal devices
-     - 0.980
-     - 1.002
-     - 1.002
+     - 0.963
+     - 1.011
+     - 1.011
      - V
      - extracted core
      - 0.85 to 1.15
    * - calibrated differential peak, with mismatch
-     - 0.959
+     - 0.956
      - 
-     - 1.025
+     - 1.024
      - V
      - extracted core
      - 0.85 to 1.15
    * - calibrated tail code at mid band
      - 1
      - 4
-     - 11
+     - 10
      - 
      - extracted core
      - 
@@ -205,51 +207,51 @@ parameters from block simulations at the same corner.
      - extracted core
      - at most 16 at tt
    * - clock output differential peak into the next stage
-     - 0.674
-     - 0.756
-     - 0.818
+     - 0.676
+     - 0.759
+     - 0.816
      - V
      - extracted core
      - at least 0.44
    * - supply pushing at mid band
-     - 7.8
-     - 9.7
-     - 11.8
+     - 8.5
+     - 9.9
+     - 10.9
      - MHz/V
      - extracted core
      - at most 40
    * - phase noise at 1 MHz, Leeson estimate
      - -124.3
      - -123.4
-     - -121.4
+     - -121.6
      - dBc/Hz
      - model
      - at most -110 (stretch -116 at tt)
    * - figure of merit at 1 MHz
-     - 177.0
+     - 177.1
      - 179.8
-     - 181.1
+     - 181.0
      - dB
      - model
      - 
-   * - tank Q at mid band (resonator and bank)
-     - 7.7
-     - 10.4
-     - 12.5
+   * - tank Q at mid band (resonator, tank lines and the disabled core)
+     - 7.2
+     - 9.4
+     - 10.9
      - 
      - model (.ac)
      - 
    * - noise factor at the calibrated bias
-     - 7.8
-     - 8.5
-     - 8.9
+     - 7.5
+     - 8.3
+     - 8.8
      - dB
      - model (.noise)
      - 
    * - model against transistors, calibrated amplitude
-     - 0.8
-     - 1.2
-     - 2.9
+     - 0.4
+     - 0.4
+     - 5.0
      - %
      - model and extracted core
      - at most 10
@@ -261,16 +263,65 @@ parameters from block simulations at the same corner.
      - schematic, 30 samples at tt
      - at most 1
 
-The typical nominal amplitude is 1.002 V on tail code 4 with the half step. Power is judged at tt;
+The typical nominal amplitude is 1.011 V on tail code 4 with the half step. Power is judged at tt;
 at ff_hot, where the search ends on code 10 and the detector's replicas draw most, it reaches 16.0
 mW. Every figure in the table of doc/model_records.rst (all 16 band codes at every corner, and
 1000 mismatch draws) comes from the model.
+
+Drawn core
+----------
+
+.. image:: core_layout.png
+
+The core (pair, tail DAC and bank) is one cell of 99.5 x 280.0 um, drawn by layout/draw_core.tcl from
+the kit's own Magic device generators. The bank sits at the resonator's ports, with its fixed MIMs
+at the feed and the tank lines as metal4 and metal5 planes over its MIM columns; the pair lies below
+it and the tail DAC at the bottom, so the tail line is a short metal4 strap on the axis. tankp and
+tankn are the top edges of the planes, vdd the DAC's metal4 sheet at the bottom edge, vss metal4 on
+both sides at the pair, and the control pins metal2 on the left edge. The transformer is not drawn;
+it connects at tankp and tankn. The detector, comparator, buffer, bias block and the logic are not
+part of the core.
+
+Figures from sign-off run 5 on the core's own configuration (signoff/core.toml, tt, ss_hot and
+ff_cold), whose netlist carries the wiring resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - worst
+     - at
+     - limit
+   * - Q through the tank lines at band code 0, core disabled, 2.55 GHz
+     - 73.1
+     - ff_cold
+     - at least 50
+   * - Q through the tank lines at band code 15, core disabled, 2.55 GHz
+     - 27.2
+     - ss_hot
+     - at least 20
+   * - supply drop to the farthest DAC mirror at 6.6 mA
+     - 0.89 mV
+     - ss_hot
+     - at most 10 mV
+   * - worst current density of a recorded piece, against the technology LEF's figures at 90 C
+     - 66.4% (the pair's NMOS drains on tankp)
+     - ff_cold
+     - at most 100%
+   * - bank unit Q at 2.55 GHz, with the wiring resistance (signoff/cap_bank.toml)
+     - 21.1
+     - ss_hot
+     - at least 17
+   * - tank lines' loop inductance (Grover's partial inductances of the drawn pieces)
+     - 76 pH
+     - 
+     - 
 
 Calibration logic
 -----------------
 
 sar_cal is synthesised and placed and routed by the kit's stock OpenROAD flow on sky130hd (flow/run.py)
-on a 60 x 60 um die. In sign-off run 4 it routes with no violation, and with a 5% derate its worst
+on a 60 x 60 um die. In sign-off run 5 it routes with no violation, and with a 5% derate its worst
 slacks are 0.559 ns setup and 0.687 ns hold at the slow Liberty corner (ss, 1.60 V, 100 C) and 1.280
 ns setup and 0.211 ns hold at the fast one (ff, 1.95 V, -40 C). comp is taken as valid 8.5 ns after
 the falling clock edge, and code, half and done are given 15 ns to the DAC. The self-checking
@@ -288,9 +339,14 @@ What is an estimate, and what is outside the drawn core
   noise, which in the running circuit is cyclostationary, and the tail's noise folded up by the
   switching pair is not counted.
 - The resonator is a lumped model (two windings with their loss, temperature coefficients and k =
-  0.9) outside the drawn core. Only the pair, the tail DAC and the bank are drawn and extracted.
-  The bias block, detector, comparator, buffer and the calibration logic are simulated from their
-  schematics, and sar_cal is cosimulated from its RTL.
+  0.9) outside the drawn core. Only the pair, the tail DAC and the bank are drawn and extracted, as
+  one core. The bias block, detector, comparator, buffer and the calibration logic are simulated
+  from their schematics, and sar_cal is cosimulated from its RTL.
+- Magic extracts capacitance only. The resistance of the core's tank paths and supply trunks comes
+  from the drawn geometry (squares and cuts at the kit's sheet and cut resistance, at each corner),
+  one resistor a path, and the tank lines' inductance is a coupled pair of inductors ahead of the
+  core's pins. Paths that the layout script does not record (gate lines, the control wiring) carry
+  no resistance.
 - The model's calibrated code is not a prediction of the transistors' code. Its Rp is the tank's own,
   and the running pair loads the tank further (most at ff_hot), so the model can pick a lower code.
   Both searches end near the detector's threshold, and the calibrated amplitudes agree.
@@ -298,13 +354,14 @@ What is an estimate, and what is outside the drawn core
 Plots
 -----
 
-The plots are drawn by scripts/plot_datasheet.py from sign-off run 4 (`make plots` draws them
+The plots are drawn by scripts/plot_datasheet.py from sign-off run 5 (`make plots` draws them
 from a run of its own).
 
 .. image:: tuning.png
 
-Tuning curve at ss_hot, tt and ff_cold: the model's small-signal resonance at each band code (lines)
-and the transistors' frequency at band codes 0, 8 and 15 (points). The grey band is 2.25 to 2.55 GHz.
+Tuning curve at ss_hot, tt and ff_cold: the model's small-signal resonance at each band code with the
+whole tank line (lines) and the transistors' frequency at band codes 0, 8 and 15 (points), code 15
+with only the feed of the line. The grey band is 2.25 to 2.55 GHz.
 
 .. image:: startup.png
 
@@ -319,6 +376,4 @@ codes 8, 4, 6 and 5 and ends on code 4 with the half step.
 
 Leeson estimate of the phase noise at mid band at every corner. The cross marks the limit at 1 MHz.
 
-.. image:: core_layout.png
-
-The drawn core (pair, tail DAC and bank), drawn by layout/draw_core.tcl.
+The drawn core's picture is under Drawn core above.
