@@ -2,14 +2,12 @@ Crossings
 =========
 
 The five sign-off corners do not cross every pair of the specification's ranges. We ran each block's
-shortest bench once at the crossings below, with the drawn core extracted, and the whole-circuit
-calibration at the two band ends. The run was `make crossings` (`signoff run configs/crossings.toml`)
-on commit 1a5aa2b, 2026-12-23, and it ended SIGNOFF PASS with every row met. One more calibration,
-at band code 15 at the fast, hot, low-supply crossing, was run by hand with
+shortest bench once at the crossings below, with the drawn core, its wiring resistance and its tank
+lines, and the whole-circuit calibration at the two band ends. The run was `make crossings`
+(`signoff run configs/crossings.toml`) on the design of sign-off run 5, 2026-12-24, and it ended
+SIGNOFF PASS with every row met, in 2 min 33 s on 8 cores. One more calibration, at band code 15 at
+the fast, hot, low-supply crossing, was run by hand with
 `signoff sim configs/crossings.toml calibrate --corner ff_1v7_100c --at band_code=15`.
-
-The comparator was changed after this run (input pair from 8/0.5 to 20/1 and latch NMOS from 1/0.15
-to 3/0.5, for offset), so the comparator rows below are those of the earlier cell.
 
 Corners
 -------
@@ -55,70 +53,70 @@ Results
      - ss_passives_low
      - ff_passives_high
    * - calibrated amplitude, mid band (0.85 to 1.15 V)
-     - 1.008 V
-     - 0.996 V
-     - 1.000 V
-     - 1.013 V
+     - 1.003 V
+     - 0.982 V
+     - 0.997 V
+     - 1.001 V
    * - final tail code, mid band
-     - 5
-     - 14
-     - 9
      - 4
+     - 12
+     - 8
+     - 3
    * - done after enable (at most 250 ns)
      - 219.7 ns
      - 219.6 ns
      - 219.7 ns
      - 219.6 ns
    * - detector in the running circuit (at most 3%)
-     - 0.52%
-     - 1.09%
-     - 1.44%
-     - 1.09%
+     - 0.21%
+     - 1.88%
+     - 1.75%
+     - 0.09%
    * - bank switch node peak (at most 1.95 V)
-     - 1.04 V
+     - 1.07 V
      - 0.99 V
-     - 1.01 V
-     - 1.06 V
+     - 1.02 V
+     - 1.07 V
    * - clock output swing (at least 0.6 V)
-     - 0.814 V
+     - 0.815 V
+     - 0.649 V
      - 0.648 V
-     - 0.645 V
      - 0.862 V
-   * - frequency at band code 15 (at most 2.25 GHz)
-     - 1.956 GHz
-     - 2.183 GHz
-     - 2.183 GHz
-     - 1.953 GHz
-   * - frequency at band code 0 (at least 2.55 GHz)
-     - 2.642 GHz
-     - 2.873 GHz
-     - 2.854 GHz
-     - 2.651 GHz
+   * - frequency at band code 15, feed only (at most 2.25 GHz)
+     - 1.975 GHz
+     - 2.176 GHz
+     - 2.176 GHz
+     - 1.972 GHz
+   * - frequency at band code 0, whole line (at least 2.55 GHz)
+     - 2.638 GHz
+     - 2.833 GHz
+     - 2.814 GHz
+     - 2.647 GHz
    * - start-up to 90%, mid band, code 1000 (at most 30 ns)
-     - 13.7 ns
+     - 13.9 ns
+     - 7.4 ns
      - 7.9 ns
-     - 8.1 ns
      - 7.1 ns
    * - detector on sinusoids (at most 3%)
-     - 0.64%
-     - 1.27%
-     - 1.32%
-     - 1.12%
+     - 0.87%
+     - 0.69%
+     - 0.74%
+     - 1.21%
    * - detector on a lopsided swing (at most 3%)
-     - 0.98%
-     - 0.55%
-     - 1.00%
-     - 1.97%
+     - 1.32%
+     - 0.13%
+     - 0.36%
+     - 2.21%
    * - comparator, 2 mV at 0.55 V common mode (at most 8 ns)
-     - 3.36 ns
-     - 0.89 ns
-     - 1.64 ns
-     - 1.25 ns
+     - 2.88 ns
+     - 1.21 ns
+     - 1.90 ns
+     - 1.34 ns
    * - comparator, 2 mV at 1.0 V common mode (at most 8 ns)
-     - 0.63 ns
-     - 0.44 ns
-     - 0.63 ns
-     - 0.35 ns
+     - 1.26 ns
+     - 0.92 ns
+     - 1.23 ns
+     - 0.70 ns
    * - comparator wrong decisions (none)
      - 0
      - 0
@@ -135,19 +133,15 @@ Results
      - 99.98%
      - 100.0%
 
-At the band ends the calibration gave 0.985 V on tail code 13 at ss_hot band code 15 (VSD - VDSAT
-of 0.171 V) and 1.023 V on tail code 3 at ff_cold band code 0.
+At the band ends the calibration gave 0.974 V on tail code 11 at ss_hot band code 15 (VSD - VDSAT
+of 0.163 V) and 1.002 V on tail code 2 at ff_cold band code 0. The hand run at ff_1v7_100c band code
+15 ended on tail code 12 at 0.975 V, with VSD - VDSAT of 0.293 V and 15.97 mW.
 
 What we found
 -------------
 
 - Every block works at every crossing, and every row is met.
-- The fast, hot, low-supply crossing needs the most tail current: mid band ends on code 14, and
-  band code 15 ends on code 15, the top of the range, at 0.999 V (within the limits) with VSD -
-  VDSAT of 0.287 V and 16.0 mW. Band 15 keeps no spare code there, where ss_hot band 15 keeps two.
-  The DAC's reference now grows by 36 uA a band step instead of 32 uA. With that change (and the
-  detector as it stood before its replicas were widened) we ran `signoff sim ... calibrate --corner
-  ff_1v7_100c,ss_hot --at band_code=15` on 2026-12-23, on a copy of configs/crossings.toml that read
-  the changed cells from a scratch folder. Band code 15 ended on tail
-  code 13 at 0.990 V (VSD - VDSAT 0.287 V, 16.0 mW) at the crossing, and on code 11 at 0.968 V at
-  ss_hot.
+- The fast, hot, low-supply crossing still needs the most tail current: mid band ends on code 12,
+  and band code 15 on code 12 too, which leaves two codes above it. Before the core was drawn, with
+  32 uA a band step in the DAC's reference, band 15 there ended on code 15, and with 36 uA a band
+  step on code 13; on the drawn core it ends on code 12.

@@ -421,8 +421,8 @@ proc draw_pair {} {
 set bank_fixed 14.4                  ;# um, side of each fixed MIM
 set bank_sides {10.0 14.22 20.19 28.63}   ;# um, MIM side of bits 0 to 3
 set bank_fingers {11 15 25 45}       ;# switch fingers of bits 0 to 3
-# Bit 0 keeps fingers of 5 um. Its flat extracted unit Q fell by 0.3 at ss_hot and by 6 at
-# ff_cold with fingers of 4.1 um, which sit in another model bin.
+# Bit 0's fingers stay above 5 um. With fingers of 4.1 um, in another model bin, its flat
+# extracted unit Q fell by 0.3 at ss_hot and by 6 at ff_cold.
 set bank_widths {5.73 6.0 7.2 8.0}   ;# um, switch finger width
 set bank_pulldowns {1.0 2.0 4.0 {4.0 4.0}}   ;# um, xd finger width, one row a finger
 set bank_gap 1.6                     ;# um between MIM rows
