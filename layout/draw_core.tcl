@@ -426,6 +426,7 @@ set bank_fingers {11 15 25 45}       ;# switch fingers of bits 0 to 3
 set bank_widths {5.73 6.0 7.2 8.0}   ;# um, switch finger width
 set bank_pulldowns {1.0 2.0 4.0 {4.0 4.0}}   ;# um, xd finger width, one row a finger
 set bank_gap 1.6                     ;# um between MIM rows
+set bank_order {0 2 fixn fixp 3 1}   ;# rows from the bottom, the feed between the fixed MIMs
 set bank_inner 8.7                   ;# um from the axis to each MIM
 set bank_collect 2.0                 ;# um at most of a stripe's end under metal3
 set bank_long_x 6.5                  ;# um from the axis to each xr
@@ -478,8 +479,8 @@ proc bank_mcon {width} {
 }
 
 proc draw_cap_bank {} {
-    global bank_fixed bank_sides bank_fingers bank_widths bank_pulldowns bank_gap bank_inner bank_collect \
-        bank_long_x bank_pitch
+    global bank_fixed bank_sides bank_fingers bank_widths bank_pulldowns bank_gap bank_order bank_inner \
+        bank_collect bank_long_x bank_pitch
     cellname create cap_bank
     load cap_bank
     set inner $bank_inner
@@ -490,28 +491,33 @@ proc draw_cap_bank {} {
 
     # FLOORPLAN
     # A MIM's box is its bottom plate, 0.2 beyond the cap, plus the generator's contact strip
-    # on the side of the axis. Rows go from bit 0 upwards, then xcfixn, then xcfixp.
+    # on the side of the axis. The bank is fed from its middle, between the fixed MIMs, with
+    # the two largest bits beside them.
     set y $bank_gap
-    foreach side [concat $bank_sides $bank_fixed $bank_fixed] {
-        lappend rows $y
-        lappend row_tops [expr {$y + $side + 0.4}]
+    foreach name $bank_order {
+        set side [expr {[string is integer $name] ? [lindex $bank_sides $name] : $bank_fixed}]
+        dict set rows $name $y
+        dict set row_tops $name [expr {$y + $side + 0.4}]
         set y [expr {$y + $side + 0.4 + $bank_gap}]
     }
     set top $y
+    set feed [expr {[dict get $row_tops fixn] + $bank_gap / 2}]
 
     # TANK PLANES
     # Magic cannot stack via4 on a MIM contact, so the via4 arrays sit where a plane's metal4
-    # has no MIM below, in the gaps between rows and beside the smaller MIMs.
-    set zones [list [list 0.1 [expr {[lindex $rows 0] + 0.3}]]]
-    foreach row_top $row_tops next [concat [lrange $rows 1 end] $top] {
-        lappend zones [list [expr {$row_top - 0.3}] [expr {min($next + 0.3, $top - 0.1)}]]
+    # has no MIM below, in the gap below each row and above the last.
+    set below 0.1
+    foreach name $bank_order {
+        dict set zones $name [list $below [expr {[dict get $rows $name] + 0.3}]]
+        set below [expr {[dict get $row_tops $name] - 0.3}]
     }
+    lappend spans {*}[dict values $zones] [list $below [expr {$top - 0.1}]]
     foreach side {-1 1} name {tankp tankn} {
         rect m4 [expr {$side * $edge}] 0 [expr {$side * $plane}] $top
         rect m5 [expr {$side * $edge}] 0 [expr {$side * $plane}] $top
-        pin $name m5 [expr {$side * $edge}] [expr {$top - 2.0}] [expr {$side * $plane}] $top
-        foreach zone $zones {
-            stack "" 4 5 [expr {$side * $edge}] [lindex $zone 0] [expr {$side * $plane}] [lindex $zone 1]
+        pin $name m5 [expr {$side * $edge}] [expr {$feed - 1.0}] [expr {$side * $plane}] [expr {$feed + 1.0}]
+        foreach span $spans {
+            stack "" 4 5 [expr {$side * $edge}] [lindex $span 0] [expr {$side * $plane}] [lindex $span 1]
         }
     }
 
@@ -519,17 +525,18 @@ proc draw_cap_bank {} {
     # xcfixp on the left of the top row and xcfixn on the right of the row below. Each bottom
     # plate crosses the axis and lands on the far plane through via3 and via4 arrays.
     set c $bank_fixed
-    foreach side {-1 1} name {xcfixp xcfixn} row {5 4} half {p n} {
-        set y [lindex $rows $row]
+    foreach side {-1 1} name {xcfixp xcfixn} row {fixp fixn} half {p n} {
+        set y [dict get $rows $row]
         set middle [expr {$y + $c / 2 + 0.2}]
         bank_mim $name $side [expr {$side < 0 ? -$inner - $c - 0.2 : $inner - 1.66}] $y $c
         if {$column - $c > 1.6} {
             stack "" 4 5 [expr {$side * $edge}] [expr {$y + 0.4}] [expr {$side * ($inner + $c + 0.1)}] [expr {$y + $c}]
         }
         set path bank_fixed_${half}_top
-        wire $path {m4 m5} [expr {$side * $edge}] $middle [expr {$side * $plane}] $top y
+        wire $path {m4 m5} [expr {$side * $edge}] $middle [expr {$side * $plane}] $feed y
         bank_plates $path $c
-        stack $path 4 5 [expr {$side * $edge}] [lindex $zones $row 0] [expr {$side * $plane}] [lindex $zones $row 1] 2
+        lassign [dict get $zones $row] low high
+        stack $path 4 5 [expr {$side * $edge}] $low [expr {$side * $plane}] $high 2
 
         set path bank_fixed_${half}_bottom
         set far [expr {-$side * $edge}]
@@ -539,7 +546,7 @@ proc draw_cap_bank {} {
         set x2 [expr {$far + $side * 0.2}]
         stack $path 3 4 $x1 [expr {$y + 0.2}] $x2 [expr {$y + $c + 0.2}]
         stack $path 4 5 $x1 [expr {$y + 0.4}] $x2 [expr {$y + $c}]
-        wire $path {m4 m5} $far $middle [expr {-$side * $plane}] $top y
+        wire $path {m4 m5} $far $middle [expr {-$side * $plane}] $feed y
     }
 
     # BITS
@@ -549,7 +556,7 @@ proc draw_cap_bank {} {
         set s [lindex $bank_sides $k]
         set nf [lindex $bank_fingers $k]
         set w [lindex $bank_widths $k]
-        set y [lindex $rows $k]
+        set y [dict get $rows $k]
         set pulldowns [lindex $bank_pulldowns $k]
         set stripes [expr {($nf + 1) / 2}]
 
@@ -563,9 +570,10 @@ proc draw_cap_bank {} {
                 stack "" 4 5 [expr {$side * $edge}] [expr {$y + 0.4}] [expr {$side * ($inner + $s + 0.1)}] [expr {$y + $s}]
             }
             set path bank_top_$half$k
-            wire $path {m4 m5} [expr {$side * $edge}] $middle [expr {$side * $plane}] $top y
+            wire $path {m4 m5} [expr {$side * $edge}] $middle [expr {$side * $plane}] $feed y
             bank_plates $path $s
-            stack $path 4 5 [expr {$side * $edge}] [lindex $zones $k 0] [expr {$side * $plane}] [lindex $zones $k 1] 2
+            lassign [dict get $zones $k] low high
+            stack $path 4 5 [expr {$side * $edge}] $low [expr {$side * $plane}] $high 2
         }
 
         # CONTROL LINES
@@ -714,8 +722,9 @@ proc draw_cap_bank {} {
 
     # SUPPLY RAILS
     # metal1 up the left edge under the lines, vdd pinned on a metal2 stub below bit 0
-    rect m1 [lindex $vss_rail 0] [expr {[lindex $vss_ys 0] - 0.2}] [lindex $vss_rail 1] [expr {[lindex $vss_ys end] + 0.2}]
-    rect m1 [lindex $vdd_rail 0] 0.4 [lindex $vdd_rail 1] [expr {[lindex $bandb_ys end] + 0.15}]
+    rect m1 [lindex $vss_rail 0] [expr {[tcl::mathfunc::min {*}$vss_ys] - 0.2}] [lindex $vss_rail 1] \
+        [expr {[tcl::mathfunc::max {*}$vss_ys] + 0.2}]
+    rect m1 [lindex $vdd_rail 0] 0.4 [lindex $vdd_rail 1] [expr {[tcl::mathfunc::max {*}$bandb_ys] + 0.15}]
     rect m2 $left 0.4 [lindex $vdd_rail 0] 0.8
     stack "" 1 2 [lindex $vdd_rail 0] 0.4 [lindex $vdd_rail 1] 0.8
     pin vdd m2 $left 0.4 [expr {$left + 0.6}] 0.8
@@ -1200,21 +1209,24 @@ proc draw_core {} {
     set lane_top [expr {[lindex $bank 1] + 6.0}]
 
     # TANK LINES
-    # The bank's planes carry the resonator's ports at their top edges. Metal5 bridges down to
-    # the pair's strips, whose metal4 must stay clear of the coupling capacitors' plates.
+    # The resonator's ports land on the bank's planes at the feed, between the fixed MIMs.
+    # Metal5 bridges down to the pair's strips, whose metal4 must stay clear of the coupling
+    # capacitors' plates. The lines' inductance counts the planes from the feed down, the bridge
+    # and the pair's strips to its NMOS drains, and the feed alone the half gap ahead of the
+    # fixed MIMs.
     lassign $pair_strip_x strip_in strip_out
     foreach side {-1 1} half {p n} name {tankp tankn} {
         lassign [core_pin xbank $name] x1 y1 x2 y2
         set plane [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]]
+        set width [expr {[lindex $plane 1] - [lindex $plane 0]}]
+        set feed [expr {($y1 + $y2) / 2}]
         pin $name m5 [lindex $plane 0] $y1 [lindex $plane 1] $y2
-        note line_$half line m4+m5 length [expr {$top - $bank_y}] width [expr {[lindex $plane 1] - [lindex $plane 0]}] \
-            times 1 distributed 0 box [list [lindex $plane 0] $bank_y [lindex $plane 1] $top]
-        note feed_$half line m4+m5 length $bank_gap width [expr {[lindex $plane 1] - [lindex $plane 0]}] \
-            times 1 distributed 0 box [list [lindex $plane 0] [expr {$top - $bank_gap}] [lindex $plane 1] $top]
+        note line_$half line m4+m5 length [expr {$feed - $bank_y}] width $width times 1 distributed 0 \
+            box [list [lindex $plane 0] $bank_y [lindex $plane 1] $feed]
+        note feed_$half line m4+m5 length [expr {$bank_gap / 2}] width $width times 1 distributed 0 \
+            box [list [lindex $plane 0] [expr {$feed - $bank_gap / 2}] [lindex $plane 1] $feed]
         set outer [expr {$side < 0 ? [lindex $plane 0] : [lindex $plane 1]}]
         wire line_$half m5 $outer [expr {[lindex $pair 3] - 1.0}] [expr {$side * $strip_in}] [expr {$bank_y + 1.0}] y
-
-        # the pair's strip down to its NMOS drains, for the lines' inductance alone
         note strip_$half line m5 length [expr {[lindex $pair 3] - $pair_y - $pair_nmos_y}] \
             width [expr {$strip_out - $strip_in}] times 1 distributed 0 \
             box [list [expr {min($side * $strip_in, $side * $strip_out)}] [expr {$pair_y + $pair_nmos_y}] \

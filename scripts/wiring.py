@@ -138,10 +138,12 @@ def bar_self(length, width, thickness):
     return filament_mutual((0, length), (0, length), 0.2235 * (width + thickness))
 
 
-def _segments(paths, name):
-    """(span along y, x centre, width) of each drawn piece of a line, in m. Every piece of a tank
-    line runs along y."""
-    pieces = [element for element in paths.get(name, []) if element["kind"] == "line"]
+def _segments(paths, names):
+    """(span along y, x centre, width) of each drawn piece of a line recorded on the named paths,
+    in m. Every piece of a tank line runs along y."""
+    names = [names] if isinstance(names, str) else names
+    name = " + ".join(names)
+    pieces = [element for one in names for element in paths.get(one, []) if element["kind"] == "line"]
     if not pieces or not all("box" in piece for piece in pieces):
         raise WiringError(f"the record has no drawn line on {name}")
     found = []
@@ -168,7 +170,8 @@ def line_inductance(segments, others=None):
 
 
 def line_pair(paths, first, second):
-    """Self inductance of each tank line and their mutual inductance."""
+    """Self inductance of each tank line and their mutual inductance. Each line is one path or a
+    list of paths."""
     lines = [_segments(paths, name) for name in (first, second)]
     for one in lines[0]:
         for other in lines[1]:
@@ -275,7 +278,7 @@ def tank_lines(paths):
     Lumped ahead of the core they overstate the inductance that the bank sees along them, so
     whole = 1 takes every drawn piece (a lower bound of the frequency) and whole = 0 only the
     feed, the part ahead of every capacitor (an upper bound)."""
-    whole = line_pair(paths, "line_p", "line_n")
+    whole = line_pair(paths, ["line_p", "strip_p"], ["line_n", "strip_n"])
     feed = line_pair(paths, "feed_p", "feed_n")
     inductance = f"{{whole*{whole[0]:.6g}+(1-whole)*{feed[0]:.6g}}}"
     coupling = f"{{whole*{whole[1] / whole[0]:.6g}+(1-whole)*{feed[1] / feed[0]:.6g}}}"

@@ -197,3 +197,14 @@ def test_stacked_layers_carry_the_current_side_by_side():
     assert stacked < alone
     assert weights == {"(1/(1/rm4+1/rm5))": 10}
     assert 3.424e-3 < tc1 < 3.5e-3
+
+
+def test_a_line_may_span_several_paths():
+    split = read_record(json.dumps([
+        line("a_p", "m5", 60, 20, box=[-40, 40, -20, 100]), line("b_p", "m5", 40, 10, box=[-30, 0, -20, 40]),
+        line("a_n", "m5", 60, 20, box=[20, 40, 40, 100]), line("b_n", "m5", 40, 10, box=[20, 0, 30, 40])]))
+    whole = read_record(json.dumps([
+        line("p", "m5", 60, 20, box=[-40, 40, -20, 100]), line("p", "m5", 40, 10, box=[-30, 0, -20, 40]),
+        line("n", "m5", 60, 20, box=[20, 40, 40, 100]), line("n", "m5", 40, 10, box=[20, 0, 30, 40])]))
+    assert line_pair(split, ["a_p", "b_p"], ["a_n", "b_n"]) == pytest.approx(line_pair(whole, "p", "n"))
+    assert line_pair(split, ["a_p", "b_p"], ["a_n", "b_n"])[0] > line_pair(split, "a_p", "a_n")[0]
