@@ -2,7 +2,7 @@
 .subckt cap_bank tankp tankn band0 band1 band2 band3 vdd vss
 
 * FIXED PART
-* sets code 0 at 2.627 GHz at ss_hot and code 15 at 2.175 GHz at ff_cold on the drawn core with
+* sets code 0 at 2.642 GHz at ss_hot and code 15 at 2.175 GHz at ff_cold on the drawn core with
 * its wiring and tank lines, inside 2.6 to 2.2 GHz; two halves turned opposite ways load tankp
 * and tankn alike
 xcfixp tankp tankn sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
@@ -12,7 +12,7 @@ xcfixn tankn tankp sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4
 * Bit k has one MIM a side of 2^k times the capacitance of bit 0 (10 x 10 um, 76 fF of
 * differential step at tt on the drawn bank) and a switch of 45 x 2^k um. Bit 0's switch is
 * 63 um: at 45 um the drawn bank's unit Q at ss_hot was 15.9 with its wiring in, and at 63 um
-* it is 34.3 / 21.1 / 58.2 at tt / ss_hot / ff_cold at 2.55 GHz. The long NMOS across each
+* it is 34.5 / 21.2 / 58.4 at tt / ss_hot / ff_cold at 2.55 GHz. The long NMOS across each
 * MIM keeps an off node at the tank's DC level, so it moves with the tank's common mode at
 * enable and never rises above the tank's own peak. It is cut when the bit is on, so it takes
 * no current then.

@@ -125,7 +125,7 @@ hot at low supply, passives against devices) were run once and are recorded in d
 Characteristics
 ---------------
 
-Every figure is from sign-off run 5 (`signoff run signoff/feltank.toml`, 2026-12-24, on the design
+Every figure is from sign-off run 6 (`signoff run signoff/feltank.toml`, 2026-12-24, on the design
 as committed with this datasheet). Min and max are over the five corners, and typ is tt, except
 where a row names its corners. "extracted core" means the whole circuit with the drawn core's
 extracted netlist, its wiring resistance and its tank lines' inductance, and the other blocks as
@@ -144,9 +144,9 @@ whole line ahead, code 0 reads low, and with only the feed, code 15 reads high.
      - source
      - limit
    * - frequency at band code 0, with the whole tank line ahead of the core
-     - 2.627
-     - 2.731
-     - 2.836
+     - 2.642
+     - 2.747
+     - 2.853
      - GHz
      - extracted core
      - at least 2.55 (stretch 2.6)
@@ -158,37 +158,37 @@ whole line ahead, code 0 reads low, and with only the feed, code 15 reads high.
      - extracted core
      - at most 2.25 (stretch 2.2)
    * - frequency at mid band, calibrated
-     - 2.173
-     - 2.283
-     - 2.398
+     - 2.185
+     - 2.297
+     - 2.413
      - GHz
      - extracted core
      - 
    * - start-up to 90%, mid band, code 1000, 1 mV kick (ss_cold and ss_hot only)
-     - 11.5
+     - 11.6
      - 
      - 13.9
      - ns
      - extracted core
      - at most 30 at ss_cold and ss_hot
    * - calibrated differential peak, nominal devices
-     - 0.963
-     - 1.011
-     - 1.011
+     - 0.980
+     - 1.004
+     - 1.004
      - V
      - extracted core
      - 0.85 to 1.15
    * - calibrated differential peak, with mismatch
-     - 0.956
+     - 0.955
      - 
-     - 1.024
+     - 1.035
      - V
      - extracted core
      - 0.85 to 1.15
    * - calibrated tail code at mid band
      - 1
      - 4
-     - 10
+     - 11
      - 
      - extracted core
      - 
@@ -207,51 +207,51 @@ whole line ahead, code 0 reads low, and with only the feed, code 15 reads high.
      - extracted core
      - at most 16 at tt
    * - clock output differential peak into the next stage
-     - 0.676
-     - 0.759
-     - 0.816
+     - 0.675
+     - 0.757
+     - 0.819
      - V
      - extracted core
      - at least 0.44
    * - supply pushing at mid band
-     - 8.5
-     - 9.9
-     - 10.9
+     - 8.3
+     - 9.6
+     - 11.7
      - MHz/V
      - extracted core
      - at most 40
    * - phase noise at 1 MHz, Leeson estimate
-     - -124.3
-     - -123.4
-     - -121.6
+     - -124.2
+     - -123.3
+     - -121.5
      - dBc/Hz
      - model
      - at most -110 (stretch -116 at tt)
    * - figure of merit at 1 MHz
      - 177.1
-     - 179.8
-     - 181.0
+     - 179.7
+     - 180.9
      - dB
      - model
      - 
    * - tank Q at mid band (resonator, tank lines and the disabled core)
-     - 7.2
-     - 9.4
+     - 7.1
+     - 9.3
      - 10.9
      - 
      - model (.ac)
      - 
    * - noise factor at the calibrated bias
      - 7.5
-     - 8.3
-     - 8.8
+     - 8.2
+     - 8.7
      - dB
      - model (.noise)
      - 
    * - model against transistors, calibrated amplitude
-     - 0.4
-     - 0.4
-     - 5.0
+     - 0.5
+     - 0.8
+     - 3.4
      - %
      - model and extracted core
      - at most 10
@@ -263,7 +263,7 @@ whole line ahead, code 0 reads low, and with only the feed, code 15 reads high.
      - schematic, 30 samples at tt
      - at most 1
 
-The typical nominal amplitude is 1.011 V on tail code 4 with the half step. Power is judged at tt;
+The typical nominal amplitude is 1.004 V on tail code 4 with the half step. Power is judged at tt;
 at ff_hot, where the search ends on code 10 and the detector's replicas draw most, it reaches 16.0
 mW. Every figure in the table of doc/model_records.rst (all 16 band codes at every corner, and
 1000 mismatch draws) comes from the model.
@@ -274,15 +274,15 @@ Drawn core
 .. image:: core_layout.png
 
 The core (pair, tail DAC and bank) is one cell of 99.5 x 280.0 um, drawn by layout/draw_core.tcl from
-the kit's own Magic device generators. The bank sits at the resonator's ports, with its fixed MIMs
-at the feed and the tank lines as metal4 and metal5 planes over its MIM columns; the pair lies below
-it and the tail DAC at the bottom, so the tail line is a short metal4 strap on the axis. tankp and
-tankn are the top edges of the planes, vdd the DAC's metal4 sheet at the bottom edge, vss metal4 on
-both sides at the pair, and the control pins metal2 on the left edge. The transformer is not drawn;
+the kit's own Magic device generators. The bank sits at the resonator's ports, with the tank lines as
+metal4 and metal5 planes over its MIM columns, fed from its middle where the fixed MIMs sit; the pair
+lies below it and the tail DAC at the bottom, so the tail line is a short metal4 strap on the axis.
+tankp and tankn lie on the planes at the feed, vdd is the DAC's metal4 sheet at the bottom edge, vss
+metal4 on both sides at the pair, and the control pins metal2 on the left edge. The transformer is not drawn;
 it connects at tankp and tankn. The detector, comparator, buffer, bias block and the logic are not
 part of the core.
 
-Figures from sign-off run 5 on the core's own configuration (signoff/core.toml, tt, ss_hot and
+Figures from sign-off run 6 on the core's own configuration (signoff/core.toml, tt, ss_hot and
 ff_cold), whose netlist carries the wiring resistance:
 
 .. list-table::
@@ -293,11 +293,11 @@ ff_cold), whose netlist carries the wiring resistance:
      - at
      - limit
    * - Q through the tank lines at band code 0, core disabled, 2.55 GHz
-     - 73.1
+     - 74.1
      - ff_cold
      - at least 50
    * - Q through the tank lines at band code 15, core disabled, 2.55 GHz
-     - 27.2
+     - 28.1
      - ss_hot
      - at least 20
    * - supply drop to the farthest DAC mirror at 6.6 mA
@@ -309,11 +309,11 @@ ff_cold), whose netlist carries the wiring resistance:
      - ff_cold
      - at most 100%
    * - bank unit Q at 2.55 GHz, with the wiring resistance (signoff/cap_bank.toml)
-     - 21.1
+     - 21.2
      - ss_hot
      - at least 17
-   * - tank lines' loop inductance (Grover's partial inductances of the drawn pieces)
-     - 76 pH
+   * - tank lines' loop inductance, feed to the pair's drains (Grover's partial inductances)
+     - 50 pH
      - 
      - 
 
@@ -321,7 +321,7 @@ Calibration logic
 -----------------
 
 sar_cal is synthesised and placed and routed by the kit's stock OpenROAD flow on sky130hd (flow/run.py)
-on a 60 x 60 um die. In sign-off run 5 it routes with no violation, and with a 5% derate its worst
+on a 60 x 60 um die. In sign-off run 6 it routes with no violation, and with a 5% derate its worst
 slacks are 0.559 ns setup and 0.687 ns hold at the slow Liberty corner (ss, 1.60 V, 100 C) and 1.280
 ns setup and 0.211 ns hold at the fast one (ff, 1.95 V, -40 C). comp is taken as valid 8.5 ns after
 the falling clock edge, and code, half and done are given 15 ns to the DAC. The self-checking
@@ -354,7 +354,7 @@ What is an estimate, and what is outside the drawn core
 Plots
 -----
 
-The plots are drawn by scripts/plot_datasheet.py from sign-off run 5 (`make plots` draws them
+The plots are drawn by scripts/plot_datasheet.py from sign-off run 6 (`make plots` draws them
 from a run of its own).
 
 .. image:: tuning.png

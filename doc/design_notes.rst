@@ -242,7 +242,8 @@ The first band run on the drawn core, with the fixed MIMs still at 16.1 um, gave
 at code 0 (the planes over the MIM columns and the overlap counted on every plate), and the tank
 lines add 76 pH of loop inductance, ahead of the whole core in the model. The fixed MIMs went to
 14.4 um, which gave 2.627 GHz at ss_hot for code 0 and 2.175 GHz at ff_cold for code 15, both
-stretch edges met.
+stretch edges met. Feeding the bank from its middle, between the fixed MIMs, then cut the lines'
+loop from 76 to 50 pH and raised code 0 at ss_hot to 2.642 GHz.
 
 Poly resistor implant lost from all but the first GDS
 -----------------------------------------------------

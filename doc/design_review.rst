@@ -278,7 +278,7 @@ With every row met, the landed design was read at a design review: the netlists 
 probe decks at the corners that matter, the drawn blocks with their GDS and extraction, the model,
 logic and flow, and the README as a new user would. It found that the drawn blocks were extracted
 for capacitance alone and drawn apart, with no wiring resistance or line inductance in any run.
-Sign-off run 5 is `signoff run` on each configuration in signoff/, on the design with the drawn core
+Sign-off run 6 is `signoff run` on each configuration in signoff/, on the design with the drawn core
 of this section, 2026-12-24.
 
 .. list-table::
@@ -301,17 +301,17 @@ of this section, 2026-12-24.
        drawn, and scripts/wiring.py turns the record into resistors in the extracted netlist, scaled
        at each corner by the kit's own parameters.
      - row unit_q on signoff/cap_bank.toml, whose netlist carries the wiring resistance. Sign-off
-       run 5: 34.3 / 21.1 / 58.2 at tt / ss_hot / ff_cold, with lsb_step 64.9 fF at its lowest (ff_cold).
+       run 6: 34.5 / 21.2 / 58.4 at tt / ss_hot / ff_cold, with lsb_step 64.9 fF at its lowest (ff_cold).
    * - R18
      - The bank was 40 x 226 um, fed at one end on 3 um lines with the fixed MIM at the far end; with
        the lines as a ladder the calibration at ss_hot band 15 ended on code 15 at 0.751 V.
      - high
-     - One drawn core: the bank at the resonator's ports with the fixed MIMs at the feed and the tank
-       lines as metal4 and metal5 planes over its MIM columns, the pair below it and the DAC below
-       that. The lines' resistance is in the core's netlist and their inductance (Grover's formulas
+     - One drawn core: the bank at the resonator's ports, fed from its middle where the fixed MIMs
+       sit, with the tank lines as metal4 and metal5 planes over its MIM columns, the pair below it
+       and the DAC below that. The lines' resistance is in the core's netlist and their inductance (Grover's formulas
        on the drawn pieces) in a coupled pair on the resonator's side of the core's pins.
      - rows function_band_15, dac_range_band_15 and dac_headroom_band_15 at ss_hot, coverage at every
-       corner, bank_q_code0 and bank_q_code15 on signoff/core.toml. Sign-off run 5: band 15 at ss_hot ends on tail code 11 at 0.974 V (0.948 V at worst with mismatch); code 0 at 2.6267 GHz at ss_hot and code 15 at 2.1752 GHz at ff_cold; the core's Q through the lines 73.1 at code 0 (ff_cold) and 27.2 at code 15 (ss_hot) at worst.
+       corner, bank_q_code0 and bank_q_code15 on signoff/core.toml. Sign-off run 6: band 15 at ss_hot ends on tail code 11 at 0.965 V (0.954 V at worst with mismatch); code 0 at 2.6424 GHz at ss_hot and code 15 at 2.1750 GHz at ff_cold; the core's Q through the lines 74.1 at code 0 (ff_cold) and 28.1 at code 15 (ss_hot) at worst.
    * - R19
      - The DAC's supply reached its mirror trunk through one 0.4 x 49.6 um metal2 strap and two via2
        cuts: 105 mV at 6.0 mA, 15 mA/um against 2.8 mA/um.
@@ -320,7 +320,7 @@ of this section, 2026-12-24.
        bus; the core's vdd pin is the DAC's own.
      - rows supply_drop (at most 10 mV, to the farthest mirror) and current_density (every recorded
        piece against the technology LEF) on signoff/core.toml; row dac_headroom_band_15. Sign-off
-       run 5: 0.89 mV at 6.6 mA (ss_hot), worst density 66.4% of the LEF's figure (the pair's NMOS drains on tankp, ff_cold), VSD - VDSAT 0.163 V at ss_hot band 15.
+       run 6: 0.89 mV at 6.6 mA (ss_hot), worst density 66.4% of the LEF's figure (the pair's NMOS drains on tankp, ff_cold), VSD - VDSAT 0.164 V at ss_hot band 15.
    * - R20
      - The model's agreement row compares two searches that end at one threshold, and the model is
        50% high at the transistors' final code at ff_hot.
@@ -416,7 +416,7 @@ cases by hand and with small decks on the kit's models.
        bank's rows, enough to pass the binding 2.25 GHz edge on a bench while the circuit misses it.
      - high
      - The band bench bounds both ends: code 0 with the whole line, code 15 with only the feed.
-     - band bench, rows coverage_low and coverage_high. Sign-off run 5: 2.6267 GHz at ss_hot for code 0 and 2.1752 GHz at ff_cold for code 15, both stretch edges met.
+     - band bench, rows coverage_low and coverage_high. Sign-off run 6: 2.6424 GHz at ss_hot for code 0 and 2.1750 GHz at ff_cold for code 15, both stretch edges met.
    * - D3
      - One resistor a path gives a shared trunk's mean drop: 1.55 times less than the far source's
        on a DAC trunk fed from one end.

@@ -55,7 +55,7 @@ the other blocks are simulated from their schematics.
 
 ## Results
 
-Every figure below is from sign-off run 5 (`signoff run signoff/feltank.toml`, 2026-12-24, on the
+Every figure below is from sign-off run 6 (`signoff run signoff/feltank.toml`, 2026-12-24, on the
 design as committed with these results), with the drawn core extracted, its wiring network in, and
 the resonator as its lumped model. Amplitude and done time are the worst of the nominal run and four
 mismatch samples at each corner. Margin is the distance to the nearer limit as a share of it. The
@@ -64,37 +64,37 @@ corner.
 
 | row | limit | worst | at | margin | status |
 |---|---|---|---|---|---|
-| coverage_low, frequency at band code 15 | at most 2.25 GHz | 2.1752 GHz | ff_cold | 3.3% | met |
-| coverage_high, frequency at band code 0 | at least 2.55 GHz | 2.6267 GHz | ss_hot | 3.0% | met |
-| coverage_low_stretch | at most 2.2 GHz | 2.1752 GHz | ff_cold | 1.1% | met (stretch) |
-| coverage_high_stretch | at least 2.6 GHz | 2.6267 GHz | ss_hot | 1.0% | met (stretch) |
+| coverage_low, frequency at band code 15 | at most 2.25 GHz | 2.1750 GHz | ff_cold | 3.3% | met |
+| coverage_high, frequency at band code 0 | at least 2.55 GHz | 2.6424 GHz | ss_hot | 3.6% | met |
+| coverage_low_stretch | at most 2.2 GHz | 2.1750 GHz | ff_cold | 1.1% | met (stretch) |
+| coverage_high_stretch | at least 2.6 GHz | 2.6424 GHz | ss_hot | 1.6% | met (stretch) |
 | startup, 90% after enable, mid band, code 1000 | at most 30 ns | 13.9 ns | ss_cold | 54% | met |
-| function_typical, calibrated amplitude | 0.85 to 1.15 V | 1.0112 V | tt | 12% | met |
-| function_corners, nominal devices | 0.85 to 1.15 V | 0.9625 to 1.0112 V | ss_hot, tt | 12% | met |
-| amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9561 to 1.0240 V | ss_hot, tt | 11% | met |
-| done_time, with mismatch | at most 250 ns | 219.8 ns | ss_cold sample 2 | 12% | met |
-| power after calibration | at most 16 mW | 11.94 mW | tt | 25% | met |
-| output_swing, clock output | at least 0.44 V | 0.676 V | ff_cold | 54% | met |
-| pushing, mid band, from the calibrate bench | at most 40 MHz/V | 10.9 MHz/V | ff_cold | 73% | met |
-| phase_noise, Leeson estimate at 1 MHz (model) | at most -110 dBc/Hz | -121.6 dBc/Hz | ff_hot | 11.6 dB | met |
-| phase_noise_typical_stretch (model) | at most -116 dBc/Hz | -123.4 dBc/Hz | tt | 7.4 dB | met (stretch) |
-| model_agreement, calibrated amplitude | at most 10% | 5.0% | ss_hot | 50% | met |
+| function_typical, calibrated amplitude | 0.85 to 1.15 V | 1.0041 V | tt | 13% | met |
+| function_corners, nominal devices | 0.85 to 1.15 V | 0.9795 to 1.0041 V | ff_hot, tt | 13% | met |
+| amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9545 to 1.0351 V | ss_hot, ff_cold | 10% | met |
+| done_time, with mismatch | at most 250 ns | 219.8 ns | ss_cold sample 3 | 12% | met |
+| power after calibration | at most 16 mW | 11.95 mW | tt | 25% | met |
+| output_swing, clock output | at least 0.44 V | 0.675 V | ff_cold | 53% | met |
+| pushing, mid band, from the calibrate bench | at most 40 MHz/V | 11.7 MHz/V | ss_hot | 71% | met |
+| phase_noise, Leeson estimate at 1 MHz (model) | at most -110 dBc/Hz | -121.5 dBc/Hz | ff_hot | 11.5 dB | met |
+| phase_noise_typical_stretch (model) | at most -116 dBc/Hz | -123.3 dBc/Hz | tt | 7.3 dB | met (stretch) |
+| model_agreement, calibrated amplitude | at most 10% | 3.4% | ff_cold | 66% | met |
 | logic_bench, failed checks | none | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | none | 0 | | | met |
 | logic_routed, violations after routing | none | 0 | | | met |
 | logic_setup_slow, logic_hold_slow | at least 0 ns | 0.559 ns, 0.687 ns | slow Liberty | | met |
 | logic_setup_fast, logic_hold_fast | at least 0 ns | 1.280 ns, 0.211 ns | fast Liberty | | met |
-| function_band_15 (own) | 0.85 to 1.15 V | 0.9744 V | ss_hot, band 15 | 15% | met |
-| function_band_0 (own) | 0.85 to 1.15 V | 1.0015 V | ff_cold, band 0 | 13% | met |
-| amplitude_band_15 (own), with mismatch | 0.85 to 1.15 V | 0.9479 V | ss_hot, band 15, sample 2 | 12% | met |
-| amplitude_band_0 (own), with mismatch | 0.85 to 1.15 V | 1.0126 V | ff_cold, band 0, sample 1 | 12% | met |
-| output_swing_next_stage (own) | at least 0.6 V | 0.676 V | ff_cold | 13% | met |
+| function_band_15 (own) | 0.85 to 1.15 V | 0.9653 V | ss_hot, band 15 | 14% | met |
+| function_band_0 (own) | 0.85 to 1.15 V | 0.9961 V | ff_cold, band 0 | 15% | met |
+| amplitude_band_15 (own), with mismatch | 0.85 to 1.15 V | 0.9544 V | ss_hot, band 15, sample 3 | 12% | met |
+| amplitude_band_0 (own), with mismatch | 0.85 to 1.15 V | 0.9892 V | ff_cold, band 0, sample 3 | 14% | met |
+| output_swing_next_stage (own) | at least 0.6 V | 0.675 V | ff_cold | 13% | met |
 | buffer_next_stage_steering (own) | at least 99% | 99.89% | ff_hot | 0.9% | met |
-| bank_stress (own), every switch node from enable | at most 1.95 V | 1.086 V | ff_cold | 44% | met |
-| bank_stress_band_0 (own) | at most 1.95 V | 1.037 V | ff_cold, band 0 | 47% | met |
+| bank_stress (own), every switch node from enable | at most 1.95 V | 1.082 V | ff_cold | 45% | met |
+| bank_stress_band_0 (own) | at most 1.95 V | 1.034 V | ff_cold, band 0 | 47% | met |
 | dac_range_band_15 (own), final tail code | at most 14 | 11 | ss_hot, band 15 | three codes | met |
-| dac_headroom_band_15 (own), VSD - VDSAT | at least 0.1 V | 0.163 V | ss_hot, band 15 | 63% | met |
-| detector_running (own), in the whole circuit | at most 3% | 2.68% | ss_hot | 11% | met |
+| dac_headroom_band_15 (own), VSD - VDSAT | at least 0.1 V | 0.164 V | ss_hot, band 15 | 64% | met |
+| detector_running (own), in the whole circuit | at most 3% | 2.66% | ss_hot | 11% | met |
 | detector_threshold (own), sinusoids | at most 3% | 1.42% | ff_cold | 53% | met |
 | detector_threshold_lopsided (own) | at most 3% | 2.18% | ff_cold | 27% | met |
 | detector_mismatch (own), trip sigma, 30 samples | at most 1% | 0.770% | tt | 23% | met |
@@ -116,7 +116,7 @@ calibration at tt alone), and a search that keeps a bit when the swing is above 
 logic_bench.
 
 At typical and mid band the search ends on tail code 4 with the half step, with the tank at
-2.283 GHz. doc/datasheet.rst gives the characteristics over the corners, with plots. Rows that
+2.297 GHz. doc/datasheet.rst gives the characteristics over the corners, with plots. Rows that
 are not met and parts not built would be listed in signoff/pending, which CI prints; it is empty.
 
 ## Drawn core
@@ -125,9 +125,10 @@ are not met and parts not built would be listed in signoff/pending, which CI pri
 
 The core is 99.5 x 280.0 um (27,870 um2 of drawn shapes, signoff's area figure). The bank sits at
 the resonator's ports, the pair below it and the DAC at the bottom, all on the tank's axis (tankp
-left, tankn right). The tank lines are metal4 and metal5 planes over the bank's MIM columns, whose
-top edges are the core's tankp and tankn pins; metal5 carries them on over the pair's drains. The
-bank's fixed MIMs sit at the feed and each bit is one MIM a side with its switch between them. The
+left, tankn right). The tank lines are metal4 and metal5 planes over the bank's MIM columns, fed from
+the bank's middle: the core's tankp and tankn pins lie on the planes between the two fixed MIMs,
+with bits 3 and 2, the largest, on either side of them, and metal5 carries the lines on over the
+pair's drains. Each bit is one MIM a side with its switch between them. The
 pair is interdigitated in two-finger units with end dummies inside a substrate guard ring, and the
 DAC's half units stand in a common-centroid array with a ring of dummies inside an n-tap ring and a
 substrate ring. The DAC's vdd pin is the core's, on a metal4 sheet 52 um wide; vss leaves on both
@@ -148,24 +149,24 @@ parameters and with their temperature coefficients. Each path moves the terminal
 feeds onto a node of its own, so that signoff still matches the netlist to the schematic. The
 transistor models carry their own diffusion contacts; the MIM model is a bare capacitor, so each bank
 MIM's plate and top contacts are recorded. The tank lines' inductance (Grover's partial inductances
-of every drawn piece, 76 pH of loop) lies on the resonator's side of the core's pins as a coupled
+of every drawn piece from the feed to the pair's drains, 50 pH of loop) lies on the resonator's side of the core's pins as a coupled
 pair, because signoff takes no inductor into an extracted netlist.
 
 The drawn blocks and the core have configurations of their own (kind analog), which require DRC and
 LVS and hold rows on the block alone. cap_bank, tail_dac and core are judged on netlists with the
 wiring network; the pair on Magic's own extraction, so that its layout fault is simulated as drawn.
-Figures from sign-off run 5 (`signoff run` on each configuration, 2026-12-24):
+Figures from sign-off run 6 (`signoff run` on each configuration, 2026-12-24):
 
 | cell | row | limit | worst | at | status |
 |---|---|---|---|---|---|
 | pair | negative differential conductance at 2.9 mA | at least 8.3 mS | 10.57 mS | ss_hot | met |
-| cap_bank | unit Q at 2.55 GHz, with the wiring resistance | at least 17 | 21.1 | ss_hot | met |
+| cap_bank | unit Q at 2.55 GHz, with the wiring resistance | at least 17 | 21.2 | ss_hot | met |
 | cap_bank | step from code 0 to 1 | 62 to 103 fF | 64.9 fF | ff_cold | met |
-| cap_bank | capacitance from code 0 to 15 | at least 1300 fF | 1134.6 fF | ff_cold | missed (stretch, gates nothing) |
+| cap_bank | capacitance from code 0 to 15 | at least 1300 fF | 1133.8 fF | ff_cold | missed (stretch, gates nothing) |
 | tail_dac | worst code step against one LSB | 0.5 to 1.5 | 0.995 | ss_hot | met |
 | tail_dac | settling of the step from code 7 to 8 to 1% | at most 15 ns | 14.6 ns | ss_hot | met |
-| core | Q through the tank lines at band code 0, core disabled | at least 50 | 73.1 | ff_cold | met |
-| core | Q through the tank lines at band code 15, core disabled | at least 20 | 27.2 | ss_hot | met |
+| core | Q through the tank lines at band code 0, core disabled | at least 50 | 74.1 | ff_cold | met |
+| core | Q through the tank lines at band code 15, core disabled | at least 20 | 28.1 | ss_hot | met |
 | core | supply drop to the farthest DAC mirror at 6.6 mA | at most 10 mV | 0.89 mV | ss_hot | met |
 | core | worst current density of a recorded piece | at most 100% of the LEF's | 66.4%, the NMOS drains on tankp | ff_cold | met |
 
