@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure import MeasureError, printed
-from wiring import AVERAGE_LIMIT, CUT, RMS_LIMIT, SHEET
+from wiring import AVERAGE_LIMIT, RMS_LIMIT, SHEET, corner_ohms, kit_parameters
 
 NETWORK = ROOT / "build/wired/network.json"
 # the DAC's largest current: band 15, tail code 15 and the half step
@@ -83,22 +83,6 @@ ac lin 1 {FREQUENCY_HZ:.6g} {FREQUENCY_HZ:.6g}
 """
 
 
-def effective_ohms(edge, values, temperature, spread=3):
-    """The edge's resistance at the corner, as ngspice takes it from the wired netlist. A stripe
-    that collects its current evenly counts a third of its length; with spread = 2 it counts
-    half, the drop to its far end."""
-    ohms = 0.0
-    for element in edge["elements"]:
-        if element["kind"] == "line":
-            share = element["length"] / element["width"] / element["times"] / (spread if element.get("distributed") else 1)
-            parts = [SHEET[layer] for layer in element["layer"].split("+")]
-            ohms += share / sum(1 / (values[parameter] * (1 + tc1 * (temperature - 27))) for _, parameter, tc1 in parts)
-        else:
-            _, parameter, tc1 = CUT[element["layer"]]
-            ohms += values[parameter] * (1 + tc1 * (temperature - 27)) / (element["count"] * element["times"])
-    return ohms
-
-
 def density(element, dc_ma, rms_ma):
     """The element's worst share of its density limits, average and RMS. Layers drawn on top
     of each other share the current by their conductance."""
@@ -124,7 +108,7 @@ def edge_densities(edges, text, values, temperature):
     for edge in edges:
         name = edge["resistor"]
         dc_ma = abs(printed(text, f"dc_{name}")) * 1e3
-        ac_ma = printed(text, f"ac_{name}") / effective_ohms(edge, values, temperature) * 1e3
+        ac_ma = printed(text, f"ac_{name}") / corner_ohms(edge["elements"], values, temperature) * 1e3
         rms_ma = math.sqrt(dc_ma ** 2 + (ac_ma / math.sqrt(2)) ** 2)
         shares[name] = max(density(element, dc_ma, rms_ma) for element in edge["elements"])
     if not shares:
@@ -139,8 +123,7 @@ def main():
         edges = json.loads(NETWORK.read_text())["core"]
     except (OSError, KeyError, json.JSONDecodeError) as error:
         raise BenchError(f"no network of the core in {NETWORK} ({error})") from None
-    parameters = sorted({(SHEET if element["kind"] == "line" else CUT)[layer][1]
-                         for edge in edges for element in edge["elements"] for layer in element["layer"].split("+")})
+    parameters = sorted(kit_parameters([element for edge in edges for element in edge["elements"]]))
     path = run / "paths.sp"
     path.write_text(deck(edges, parameters))
     try:
@@ -163,7 +146,8 @@ def main():
     current = abs(printed(text, "dc_Rw_xdac_vdd_array"))
     print(f"supply_drop_mean_mv = {printed(text, 'supply_drop') * 1e3:.3f}")
     print(f"supply_current_ma = {current * 1e3:.3f}")
-    print(f"supply_drop_mv = {current * effective_ohms(supply, values, temperature, spread=2) * 1e3:.3f}")
+    far = corner_ohms(supply["elements"], values, temperature, spread=2)
+    print(f"supply_drop_mv = {current * far * 1e3:.3f}")
 
     # CURRENT DENSITY
     shares = edge_densities(edges, text, values, temperature)

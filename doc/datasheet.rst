@@ -283,7 +283,9 @@ it connects at tankp and tankn. The detector, comparator, buffer, bias block and
 part of the core.
 
 Figures from sign-off run 6 on the core's own configuration (signoff/core.toml, tt, ss_hot and
-ff_cold), whose netlist carries the wiring resistance:
+ff_cold), whose netlist carries the wiring resistance; the supply drop and the current density come
+from a later run of that configuration on the same netlist, after the paths bench took each
+resistor's corner value as ngspice does:
 
 .. list-table::
    :header-rows: 1
@@ -301,11 +303,11 @@ ff_cold), whose netlist carries the wiring resistance:
      - ss_hot
      - at least 20
    * - supply drop to the farthest DAC mirror at 6.6 mA
-     - 0.89 mV
+     - 0.90 mV
      - ss_hot
      - at most 10 mV
    * - worst current density of a recorded piece, against the technology LEF's figures at 90 C
-     - 66.4% (the pair's NMOS drains on tankp)
+     - 65.9% (the pair's NMOS drains on tankp)
      - ff_cold
      - at most 100%
    * - bank unit Q at 2.55 GHz, with the wiring resistance (signoff/cap_bank.toml)

@@ -320,7 +320,7 @@ of this section, 2026-12-24.
        bus; the core's vdd pin is the DAC's own.
      - rows supply_drop (at most 10 mV, to the farthest mirror) and current_density (every recorded
        piece against the technology LEF) on signoff/core.toml; row dac_headroom_band_15. Sign-off
-       run 6: 0.89 mV at 6.6 mA (ss_hot), worst density 66.4% of the LEF's figure (the pair's NMOS drains on tankp, ff_cold), VSD - VDSAT 0.164 V at ss_hot band 15.
+       run 6: VSD - VDSAT 0.164 V at ss_hot band 15. A later run of signoff/core.toml on the same netlist: 0.90 mV at 6.6 mA (ss_hot), worst density 65.9% of the LEF's figure (the pair's NMOS drains on tankp, ff_cold).
    * - R20
      - The model's agreement row compares two searches that end at one threshold, and the model is
        50% high at the transistors' final code at ff_hot.

@@ -87,29 +87,57 @@ def sheet(layer):
     return typical, f"({expression})", tc1
 
 
-def resistance(elements):
-    """Series resistance at typical (ohm), the kit parameters it scales with, and its tc1."""
-    total, weights, drift = 0.0, {}, 0.0
+def _figure(element):
+    return sheet(element["layer"]) if element["kind"] == "line" else CUT[element["layer"]]
+
+
+def resistance(elements, spread=3):
+    """Series resistance at typical (ohm), its squares or cuts by layer, and its tc1. A stripe
+    that collects its current evenly counts a third of its length (spread = 3), or half of it
+    for the drop to its far end (spread = 2)."""
+    total, shares, drift = 0.0, {}, 0.0
     for element in elements:
+        typical, _, tc1 = _figure(element)
         if element["kind"] == "line":
-            typical, parameter, tc1 = sheet(element["layer"])
             share = element["length"] / element["width"] / element["times"]
             if element.get("distributed"):
-                share /= 3
+                share /= spread
         else:
-            typical, parameter, tc1 = CUT[element["layer"]]
             share = 1 / (element["count"] * element["times"])
         total += typical * share
         drift += typical * share * tc1
-        weights[parameter] = weights.get(parameter, 0.0) + share
+        shares[element["layer"]] = shares.get(element["layer"], 0.0) + share
     if total <= 0:
         raise WiringError("a path with no resistance")
-    return total, weights, drift / total
+    return total, shares, drift / total
+
+
+def kit_parameters(elements):
+    """The kit's parameters that the elements' resistance scales with."""
+    return {figure[1] for element in elements for part in element["layer"].split("+")
+            for figure in [(SHEET if element["kind"] == "line" else CUT)[part]]}
+
+
+def corner_ohms(elements, values, temperature, spread=3):
+    """The resistance at a corner, given the kit's parameter values there, as ngspice takes
+    the resistor that resistor_line writes."""
+    ohms, shares, tc1 = resistance(elements, spread)
+    scaled = 0.0
+    for layer, share in shares.items():
+        if layer in CUT:
+            scaled += share * values[CUT[layer][1]]
+        else:
+            scaled += share / sum(1 / values[SHEET[part][1]] for part in layer.split("+"))
+    return scaled * (1 + tc1 * (temperature - 27))
 
 
 def resistor_line(name, node_a, node_b, elements):
     """A resistor of the path at typical, scaled at each corner by the kit's own parameters."""
-    ohms, weights, tc1 = resistance(elements)
+    ohms, shares, tc1 = resistance(elements)
+    weights = {}
+    for layer, share in shares.items():
+        parameter = CUT[layer][1] if layer in CUT else sheet(layer)[1]
+        weights[parameter] = weights.get(parameter, 0.0) + share
     corner = "+".join(f"{share:.6g}*{parameter}" for parameter, share in sorted(weights.items()))
     return f"{name} {node_a} {node_b} {ohms:.6g} scale={{({corner})/{ohms:.6g}}} tc1={tc1:.4g}"
 

@@ -4,9 +4,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from core_paths import BenchError, density, edge_densities, effective_ohms
+from core_paths import BenchError, density, edge_densities
 from measure import MeasureError
-from wiring import resistance
 
 TYPICAL = {"rm1": 0.125, "rm2": 0.125, "rm3": 0.047, "rm4": 0.047, "rm5": 0.029, "rcl1": 9.3, "rcvia": 4.5,
            "rcvia2": 3.41, "rcvia3": 3.41, "rcvia4": 0.38, "rl1": 12.8}
@@ -44,26 +43,6 @@ def test_cuts_take_the_average_figure_for_rms_too():
 def test_layer_without_a_limit_fails():
     with pytest.raises(BenchError, match="li"):
         density(line("li", 1, 1), 1, 1)
-
-
-# RESISTANCE AT THE CORNER
-
-def test_effective_ohms_at_typical_equals_the_network():
-    edge = {"elements": [line("m3", 10, 2), cuts("via2", 12), line("m1", 5, 0.29, times=5, distributed=1),
-                         line("m4+m5", 20, 4)]}
-    assert effective_ohms(edge, TYPICAL, 27) == pytest.approx(resistance(edge["elements"])[0])
-
-
-def test_effective_ohms_follows_corner_and_temperature():
-    edge = {"elements": [cuts("via1", 1)]}
-    high = dict(TYPICAL, rcvia=11.85)
-    assert effective_ohms(edge, high, 27) == pytest.approx(11.85)
-    assert effective_ohms(edge, TYPICAL, 127) == pytest.approx(4.5 * (1 + 1.081e-3 * 100))
-
-
-def test_far_end_counts_half_a_stripe():
-    edge = {"elements": [line("m1", 6, 0.3, distributed=1)]}
-    assert effective_ohms(edge, TYPICAL, 27, spread=2) == pytest.approx(effective_ohms(edge, TYPICAL, 27) * 1.5)
 
 
 # WORST EDGE

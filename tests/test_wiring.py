@@ -3,8 +3,8 @@ import math
 
 import pytest
 
-from wiring import (WiringError, bar_self, filament_mutual, line_pair, read_record, resistance, resistor_line,
-                    tank_lines, wire)
+from wiring import (WiringError, bar_self, corner_ohms, filament_mutual, kit_parameters, line_pair, read_record,
+                    resistance, resistor_line, tank_lines, wire)
 
 
 def line(path, layer, length, width, times=1, distributed=0, box=None):
@@ -24,9 +24,9 @@ def cuts(path, layer, count, times=1):
 def test_series_path_known_answer():
     # 5 squares of m3, 12 via2 cuts, five m1 stripes 5 um x 0.29 um collecting their current evenly
     elements = [line("a", "m3", 10, 2), cuts("a", "via2", 12), line("a", "m1", 5, 0.29, times=5, distributed=1)]
-    ohms, weights, tc1 = resistance(elements)
+    ohms, shares, tc1 = resistance(elements)
     assert ohms == pytest.approx(5 * 0.047 + 3.41 / 12 + 0.125 * 5 / 0.29 / 5 / 3, rel=1e-9)
-    assert weights == pytest.approx({"rm3": 5, "rcvia2": 1 / 12, "rm1": 5 / 0.29 / 5 / 3})
+    assert shares == pytest.approx({"m3": 5, "via2": 1 / 12, "m1": 5 / 0.29 / 5 / 3})
     assert 1.0e-3 < tc1 < 3.5e-3
 
 
@@ -192,10 +192,11 @@ def test_missing_path_or_device_fails():
 
 def test_stacked_layers_carry_the_current_side_by_side():
     alone = resistance([line("a", "m4", 10, 1)])[0]
-    stacked, weights, tc1 = resistance([line("a", "m4+m5", 10, 1)])
+    stacked, shares, tc1 = resistance([line("a", "m4+m5", 10, 1)])
     assert stacked == pytest.approx(10 / (1 / 0.047 + 1 / 0.029))
     assert stacked < alone
-    assert weights == {"(1/(1/rm4+1/rm5))": 10}
+    assert shares == {"m4+m5": 10}
+    assert "scale={(10*(1/(1/rm4+1/rm5)))/" in resistor_line("Rw_x", "a", "b", [line("a", "m4+m5", 10, 1)])
     assert 3.424e-3 < tc1 < 3.5e-3
 
 
@@ -208,3 +209,27 @@ def test_a_line_may_span_several_paths():
         line("n", "m5", 60, 20, box=[20, 40, 40, 100]), line("n", "m5", 40, 10, box=[20, 0, 30, 40])]))
     assert line_pair(split, ["a_p", "b_p"], ["a_n", "b_n"]) == pytest.approx(line_pair(whole, "p", "n"))
     assert line_pair(split, ["a_p", "b_p"], ["a_n", "b_n"])[0] > line_pair(split, "a_p", "a_n")[0]
+
+
+# AT A CORNER
+
+TYPICAL = {"rm1": 0.125, "rm2": 0.125, "rm3": 0.047, "rm4": 0.047, "rm5": 0.029, "rcl1": 9.3, "rcvia": 4.5,
+           "rcvia2": 3.41, "rcvia3": 3.41, "rcvia4": 0.38, "rl1": 12.8}
+
+
+def test_corner_ohms_at_typical_equals_the_network():
+    elements = [line("a", "m3", 10, 2), cuts("a", "via2", 12), line("a", "m1", 5, 0.29, times=5, distributed=1),
+                line("a", "m4+m5", 20, 4)]
+    assert corner_ohms(elements, TYPICAL, 27) == pytest.approx(resistance(elements)[0])
+    assert kit_parameters(elements) == {"rm3", "rcvia2", "rm1", "rm4", "rm5"}
+
+
+def test_corner_ohms_follows_corner_and_temperature():
+    elements = [cuts("a", "via1", 1)]
+    assert corner_ohms(elements, dict(TYPICAL, rcvia=11.85), 27) == pytest.approx(11.85)
+    assert corner_ohms(elements, TYPICAL, 127) == pytest.approx(4.5 * (1 + 1.081e-3 * 100))
+
+
+def test_far_end_counts_half_a_stripe():
+    elements = [line("a", "m1", 6, 0.3, distributed=1)]
+    assert corner_ohms(elements, TYPICAL, 27, spread=2) == pytest.approx(corner_ohms(elements, TYPICAL, 27) * 1.5)

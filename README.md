@@ -155,7 +155,10 @@ pair, because signoff takes no inductor into an extracted netlist.
 The drawn blocks and the core have configurations of their own (kind analog), which require DRC and
 LVS and hold rows on the block alone. cap_bank, tail_dac and core are judged on netlists with the
 wiring network; the pair on Magic's own extraction, so that its layout fault is simulated as drawn.
-Figures from sign-off run 6 (`signoff run` on each configuration, 2026-12-24):
+Figures from sign-off run 6 (`signoff run` on each configuration, 2026-12-24), but for the core's
+supply drop and current density, which come from a later `signoff run signoff/core.toml` on the same
+netlists, after the paths bench took each resistor's corner value as ngspice does (the whole
+resistor's temperature coefficient, not each piece's):
 
 | cell | row | limit | worst | at | status |
 |---|---|---|---|---|---|
@@ -167,8 +170,8 @@ Figures from sign-off run 6 (`signoff run` on each configuration, 2026-12-24):
 | tail_dac | settling of the step from code 7 to 8 to 1% | at most 15 ns | 14.6 ns | ss_hot | met |
 | core | Q through the tank lines at band code 0, core disabled | at least 50 | 74.1 | ff_cold | met |
 | core | Q through the tank lines at band code 15, core disabled | at least 20 | 28.1 | ss_hot | met |
-| core | supply drop to the farthest DAC mirror at 6.6 mA | at most 10 mV | 0.89 mV | ss_hot | met |
-| core | worst current density of a recorded piece | at most 100% of the LEF's | 66.4%, the NMOS drains on tankp | ff_cold | met |
+| core | supply drop to the farthest DAC mirror at 6.6 mA | at most 10 mV | 0.90 mV | ss_hot | met |
+| core | worst current density of a recorded piece | at most 100% of the LEF's | 65.9%, the NMOS drains on tankp | ff_cold | met |
 
 All four pass DRC (KLayout's deck and Magic's full rules) and LVS. The density figure is against the
 technology LEF's average and RMS figures, which hold at a junction temperature of 90 C, at the DAC's
