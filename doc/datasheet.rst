@@ -68,7 +68,8 @@ Pins
      - 50 MHz calibration clock, from a 50 ohm source
    * - en
      - input
-     - enable, active high; low stops the oscillator and resets the search to code 1000
+     - enable, active high; must be low while vdd comes up, because it is the search's only reset;
+       low stops the oscillator and resets the search to code 1000
    * - band[3:0]
      - input
      - band code, 0 is the highest frequency; static while enabled
@@ -199,7 +200,8 @@ whole line ahead, code 0 reads low, and with only the feed, code 15 reads high.
      - ns
      - extracted core
      - at most 250
-   * - total power after calibration
+   * - total power after calibration at mid band, with the next stage's input pair on the same
+       supply
      - 10.2
      - 11.9
      - 16.0
@@ -264,9 +266,9 @@ whole line ahead, code 0 reads low, and with only the feed, code 15 reads high.
      - at most 1
 
 The typical nominal amplitude is 1.004 V on tail code 4 with the half step. Power is judged at tt;
-at ff_hot, where the search ends on code 10 and the detector's replicas draw most, it reaches 16.0
-mW. Every figure in the table of doc/model_records.rst (all 16 band codes at every corner, and
-1000 mismatch draws) comes from the model.
+at ff_hot, at mid band, where the search ends on code 10 and the detector's replicas draw most, it
+reaches 16.0 mW. Every figure in the table of doc/model_records.rst (all 16 band codes at every
+corner, and 1000 mismatch draws) comes from the model.
 
 Drawn core
 ----------

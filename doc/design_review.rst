@@ -386,6 +386,12 @@ of this section, 2026-12-24.
      - low
      - not built yet
      - not built yet
+   * - R32
+     - No document said en must be low while vdd rises; the power row, with the next stage on vdd
+       at mid band, read as the IP's worst case.
+     - low
+     - Pin tables, Operation and power row say both.
+     - documents only
 
 Review of the drawn core's plan
 -------------------------------

@@ -41,7 +41,8 @@ the other blocks are simulated from their schematics.
 
 - While en is low, the search holds tail code 1000 (8, the middle of the 4-bit range) and done is
   low. The DAC's gates for the base current and code 1000 already sit on its bias line, and one
-  switch at its output cuts the current.
+  switch at its output cuts the current. en must be low while vdd comes up, since it is the search's
+  only reset.
 - When en rises the oscillator starts at code 1000 and mid band current. Two flops synchronise en
   to cal_clk, then each bit takes two clocks: the trial code is applied on one rising edge and the
   comparator's decision, taken at least 30 ns later, is read two edges after it.
@@ -73,7 +74,7 @@ corner.
 | function_corners, nominal devices | 0.85 to 1.15 V | 0.9795 to 1.0041 V | ff_hot, tt | 13% | met |
 | amplitude, with mismatch, every corner | 0.85 to 1.15 V | 0.9545 to 1.0351 V | ss_hot, ff_cold | 10% | met |
 | done_time, with mismatch | at most 250 ns | 219.8 ns | ss_cold sample 3 | 12% | met |
-| power after calibration | at most 16 mW | 11.95 mW | tt | 25% | met |
+| power after calibration, mid band, with the next stage's input pair on vdd | at most 16 mW | 11.95 mW | tt | 25% | met |
 | output_swing, clock output | at least 0.44 V | 0.675 V | ff_cold | 53% | met |
 | pushing, mid band, from the calibrate bench | at most 40 MHz/V | 11.7 MHz/V | ss_hot | 71% | met |
 | phase_noise, Leeson estimate at 1 MHz (model) | at most -110 dBc/Hz | -121.5 dBc/Hz | ff_hot | 11.5 dB | met |
@@ -187,7 +188,7 @@ lost), which its row catches.
 | iref | input | 100 uA reference current, sunk by the IP |
 | amp_ref | input | amplitude reference, 0.5 V; the calibrated differential peak is 2 x amp_ref |
 | cal_clk | input | 50 MHz calibration clock |
-| en | input | enable, active high; low resets the search to code 1000 and stops the oscillator |
+| en | input | enable, active high; must be low while vdd comes up, because it is the search's only reset; low stops the oscillator and resets the search to code 1000 |
 | band[3:0] | input | band code, 0 is the highest frequency; static while enabled |
 | outp, outn | output | buffered differential clock, CML |
 | code[3:0] | output | tail code chosen by the search |
