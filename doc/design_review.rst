@@ -386,7 +386,7 @@ of this section, 2026-12-24.
      - low
      - not built yet
      - not built yet
-   * - R32
+   * - N1
      - No document said en must be low while vdd rises; the power row, with the next stage on vdd
        at mid band, read as the IP's worst case.
      - low

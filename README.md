@@ -118,7 +118,9 @@ logic_bench.
 
 At typical and mid band the search ends on tail code 4 with the half step, with the tank at
 2.297 GHz. doc/datasheet.rst gives the characteristics over the corners, with plots. Rows that
-are not met and parts not built would be listed in signoff/pending, which CI prints; it is empty.
+are not met and parts not built are listed in signoff/pending, which CI prints. Every row is met.
+The specification's later work, a three-port resonator and a frequency-locked band search, is not
+built yet and stands there.
 
 ## Drawn core
 
