@@ -118,9 +118,11 @@ logic_bench.
 
 At typical and mid band the search ends on tail code 4 with the half step, with the tank at
 2.297 GHz. doc/datasheet.rst gives the characteristics over the corners, with plots. Rows that
-are not met and parts not built are listed in signoff/pending, which CI prints. Every row is met.
-The specification's later work, a three-port resonator and a frequency-locked band search, is not
-built yet and stands there.
+are not met and parts not built are listed in signoff/pending, which CI prints. Every row that
+gates is met. The specification's later work, a three-port resonator and a frequency-locked band
+search, is not built yet and stands there. The bank's own stretch row range_ff (at least 1300 fF
+from band code 0 to 15 at 2.55 GHz) is missed at two of its three corners, worst 1133.8 fF at
+ff_cold (CI run of commit 80870cd, 2026-12-24), and gates nothing.
 
 ## Drawn core
 
